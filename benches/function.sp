@@ -1,0 +1,45 @@
+* function: whole circuit from a supply ramp, 10 MHz tones on three photocurrent levels
+.include design/tia.sp
+.param v0=0 idc=0
+vsup vsup 0 pwl(0 {v0} 1u {vdd})
+rsup vsup vdd 1
+
+* photodiode: levels with 0.5 ns optical edges, 20% tone at 10 MHz
+vlev lev 0 pwl(0 10n 2u 10n 2.0005u 20u 3u 20u 3.0005u 200u 4u 200u 4.0005u 2m 5u 2m)
+bph 0 in i = v(lev) * (1 + 0.2 * sin(2 * pi * 10e6 * time)) + idc
+iac 0 in dc 0 ac 1
+cpd in 0 3p
+
+xdut in out fb outp outn vdd 0 tia
+vfb out fb 0
+cload1 outp 0 200f
+cload2 outn 0 200f
+.save v(lev) v(outp) v(outn)
+.control
+* small-signal reference at each level
+alterparam v0 = {vdd}
+set index = 1
+foreach level 20e-6 200e-6 2e-3
+  alterparam idc = $level
+  reset
+  op
+  ac lin 1 10e6 10e6
+  let zss = mag(v(outp) - v(outn))
+  echo "zt_ss_$index = $&zss" >> function_ss.txt
+  let next = $index + 1
+  set index = "$&next"
+  destroy all
+end
+
+* transient from power-up
+alterparam v0 = 0
+alterparam idc = 0
+reset
+tran 0.1n 5u 0 0.2n uic
+let iin = v(lev) * (1 + 0.2 * sin(2 * pi * 10e6 * time))
+let vout = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata function.txt iin vout
+.endc
+.end

@@ -1,0 +1,68 @@
+* agc: peak path to vg, mean path to vsh, replica rest bias
+.subckt agc in out vg vsh ib vdd vss
+
+* bias mirrors
+XNB ib ib vss vss sg13_lv_nmos w=2u l=1u             ; takes the 20 uA reference
+XNP pb ib vss vss sg13_lv_nmos w=2u l=1u             ; 20 uA into the pMOS diode
+XPB pb pb vdd vdd sg13_lv_pmos w=4u l=1u             ; pMOS reference for the sources below
+
+* rest bias of vg
+XPREP vg pb vdd vdd sg13_lv_pmos w=0.5u l=4u         ; about 0.6 uA, 1/32 of the reference
+XMREP vg vg out vss sg13_lv_nmos w=1.5u l=0.5u       ; replica of M10 at 1/16 width, holds vg one rest gate-source above out
+XCVG vg vss cap_cmim w=36.5u l=36.5u                 ; 2 pF holds vg against M10's gate capacitance, filters its noise
+
+* thresholds above out
+XPTH outs2 pb vdd vdd sg13_lv_pmos w=0.5u l=1u       ; 2.5 uA through the threshold resistors into out
+XRTH1 outs out vss rppd w=0.5u l=15.5u               ; 8 kohm gives the 20 mV regulation threshold
+XRTH2 outs4 outs vss rppd w=0.5u l=15.5u             ; 8 kohm more gives the 40 mV attack threshold
+XRTH3 outs2 outs4 vss rppd w=0.5u l=15.5u            ; 8 kohm more gives the 60 mV mean threshold
+
+* peak comparator
+XNT1 tail1 ib vss vss sg13_lv_nmos w=1u l=1u         ; 10 uA tail
+XM12A cmp in tail1 vss sg13_lv_nmos w=2u l=0.5u      ; low-Vt pair leaves the tail its headroom at 0.6 V inputs
+XM12B cpb outs4 tail1 vss sg13_lv_nmos w=2u l=0.5u   ; compares against out plus 40 mV, idle while the slow path regulates
+XPA cpb cpb vdd vdd sg13_lv_pmos w=2u l=0.5u         ; mirror load
+XPBM cmp cpb vdd vdd sg13_lv_pmos w=2u l=0.5u        ; mirror output, cmp falls when the drop passes 20 mV
+XPI att cmp vdd vdd sg13_lv_pmos w=1u l=0.13u        ; inverts cmp so that att idles at vss, where the attack device is off
+XNI att ib vss vss sg13_lv_nmos w=0.2u l=1u          ; 2 uA pull-down of att
+
+* peak hold
+XM13 hold att vss vss sg13_lv_nmos w=0.5u l=0.5u     ; fast attack, a few tens of uA so one pulse moves hold by about 0.1 V
+XC1 hold vss cap_cmim w=36.5u l=36.5u                ; 2 pF hold capacitor
+
+* slow regulation of the drop at 20 mV
+XNT3 tail3 ib vss vss sg13_lv_nmos w=0.15u l=6u      ; 0.25 uA tail keeps this loop near 40 kHz, so the ac sweep sees no AGC peaking
+XM18A hold in tail3 vss sg13_lv_nmos w=2u l=0.5u     ; pulls hold down while the drop exceeds 20 mV
+XM18B sb outs tail3 vss sg13_lv_nmos w=2u l=0.5u     ; reference side at out plus 20 mV
+XPSB sb sb vdd vdd sg13_lv_pmos w=0.5u l=2u          ; mirror load
+XPSH hold sb vdd vdd sg13_lv_pmos w=0.5u l=2u        ; releases hold at 0.25 uA, 0.125 V/us on 2 pF
+
+* vg drive
+XM15 vg hold vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ; pulls vg to within 50 mV of vdd against the replica
+
+* mean path
+XNT2 tail2 ib vss vss sg13_lv_nmos w=0.2u l=2u       ; about 1 uA tail sets the slow slew of the mean path
+XM16A mpa in tail2 vss sg13_lv_nmos w=2u l=0.5u      ; pair as in the peak comparator
+XM16B int outs2 tail2 vss sg13_lv_nmos w=2u l=0.5u   ; compares against out plus 60 mV
+XPMA mpa mpa vdd vdd sg13_lv_pmos w=2u l=0.5u        ; mirror load
+XPMB int mpa vdd vdd sg13_lv_pmos w=2u l=0.5u        ; int rises while the drop exceeds 60 mV
+XCSH1 int vss cap_cmim w=58u l=58u                   ; 5 pF, with its twin sets the shunt loop corner below 1 MHz
+XCSH2 int vss cap_cmim w=58u l=58u                   ; 5 pF
+XM17 vdd int vsh vss sg13_lv_nmos w=4u l=0.13u       ; follower drives the rppd divider behind vsh
+
+* wire estimates
+Cw1 pb vss 2f
+Cw2 outs vss 2f
+Cw3 outs2 vss 2f
+Cw4 tail1 vss 2f
+Cw5 cpb vss 2f
+Cw11 att vss 2f
+Cw6 cmp vss 2f
+Cw7 hold vss 2f
+Cw8 tail2 vss 2f
+Cw9 mpa vss 2f
+Cw10 int vss 2f
+Cw12 outs4 vss 2f
+Cw13 tail3 vss 2f
+Cw14 sb vss 2f
+.ends

@@ -1,0 +1,136 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def run_script(name, folder, *options):
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", name), "--dir", str(folder), *options],
+                            capture_output=True, text=True, timeout=120)
+    figures = {}
+    for line in result.stdout.splitlines():
+        key, _, value = line.partition(" = ")
+        figures[key.strip()] = float(value)
+    return result.returncode, figures, result.stderr
+
+
+def write_table(path, names, columns):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def trapezoid(time, start, rise, flat):
+    """Unit pulse with linear edges; its width at half height is rise + flat."""
+    up = np.clip((time - start) / rise, 0, 1)
+    down = np.clip((time - start - rise - flat) / rise, 0, 1)
+    return up - down
+
+
+# function.py
+
+def function_case(folder, gains, references):
+    time = np.arange(0, 5e-6, 0.1e-9)
+    levels = np.select([time < 2e-6, time < 3e-6, time < 4e-6], [10e-9, 20e-6, 200e-6], 2e-3)
+    tone = 0.2 * levels * np.sin(2 * math.pi * 10e6 * time)
+    gain = np.select([time < 3e-6, time < 4e-6], [gains[0], gains[1]], gains[2])
+    write_table(folder / "function.txt", ["time", "iin", "vout"], [time, levels + tone, -gain * tone])
+    with open(folder / "function_ss.txt", "w") as handle:
+        for number, value in enumerate(references, 1):
+            handle.write(f"zt_ss_{number} = {value}\n")
+
+
+def test_function_known_compression(tmp_path):
+    function_case(tmp_path, [1000, 200, 100], [1000, 400, 100])
+    code, figures, _ = run_script("function.py", tmp_path)
+    assert code == 0
+    assert figures["compression_db"] == pytest.approx(20 * math.log10(2), abs=0.02)
+    assert figures["compression_1_db"] == pytest.approx(0, abs=0.02)
+
+
+@pytest.mark.parametrize("gains", [[500, 200, 100], [1000, 200, 50]])
+def test_function_worst_in_either_order(tmp_path, gains):
+    function_case(tmp_path, gains, [1000, 200, 100])
+    code, figures, _ = run_script("function.py", tmp_path)
+    assert code == 0
+    assert figures["compression_db"] == pytest.approx(20 * math.log10(2), abs=0.02)
+
+
+def test_function_expansion_counts(tmp_path):
+    function_case(tmp_path, [1000, 400, 100], [1000, 200, 100])
+    code, figures, _ = run_script("function.py", tmp_path)
+    assert code == 0
+    assert figures["compression_db"] == pytest.approx(6.02, abs=0.02)
+    assert figures["deviation_2_db"] > 0
+
+
+# pulse.py
+
+def pulse_case(folder, out_flat, out_scale, last_scale=None):
+    time = np.arange(0, 1000e-9, 0.05e-9)
+    current = np.full_like(time, 1e-6)
+    out = np.zeros_like(time)
+    for number, start in enumerate(np.arange(50e-9, 950e-9, 100e-9)):
+        current += 2e-3 * trapezoid(time, start, 0.5e-9, 4.5e-9)
+        scale = out_scale
+        if last_scale is not None and number == 8:
+            scale = last_scale
+        out -= scale * 0.3 * trapezoid(time, start + 1e-9, 0.5e-9, out_flat)
+    buffer_in = np.zeros_like(time)
+    for start in np.arange(50e-9, 950e-9, 100e-9):
+        buffer_in -= 0.25 * trapezoid(time, start + 1e-9, 0.5e-9, out_flat)
+    write_table(folder / "pulse.txt", ["time", "iin", "vbuf_in", "vout"], [time, current, buffer_in, out])
+    (folder / "pulse_gain.txt").write_text(f"buffer_gain = {0.3 / 0.25}\n")
+
+
+def test_pulse_width_error(tmp_path):
+    pulse_case(tmp_path, 5.5e-9, 1.0)
+    code, figures, _ = run_script("pulse.py", tmp_path)
+    assert code == 0
+    assert figures["width_error_pct"] == pytest.approx(20, abs=0.5)
+    assert figures["buffer_compression_db"] == pytest.approx(0, abs=0.05)
+    assert figures["pulses_judged"] == 6
+
+
+def test_pulse_short_output(tmp_path):
+    pulse_case(tmp_path, 3.5e-9, 1.0)
+    code, figures, _ = run_script("pulse.py", tmp_path)
+    assert code == 0
+    assert figures["width_error_pct"] == pytest.approx(20, abs=0.5)
+
+
+@pytest.mark.parametrize("scales", [(10 ** (-1 / 20), 1.0), (1.0, 10 ** (-1 / 20))])
+def test_pulse_compression_worst_in_either_order(tmp_path, scales):
+    pulse_case(tmp_path, 4.5e-9, scales[0], last_scale=scales[1])
+    code, figures, _ = run_script("pulse.py", tmp_path)
+    assert code == 0
+    assert figures["buffer_compression_db"] == pytest.approx(1.0, abs=0.05)
+
+
+# bad inputs
+
+@pytest.mark.parametrize("script", ["pulse.py", "settle.py", "function.py"])
+def test_missing_input_fails(tmp_path, script):
+    code, figures, error = run_script(script, tmp_path)
+    assert code != 0
+    assert not figures
+    assert "missing" in error
+
+
+@pytest.mark.parametrize("script,name", [("pulse.py", "pulse.txt"), ("settle.py", "settle.txt"),
+                                         ("function.py", "function.txt")])
+def test_garbled_input_fails(tmp_path, script, name):
+    with open(os.path.join(CASES, "garbled.txt")) as handle:
+        (tmp_path / name).write_text(handle.read())
+    (tmp_path / "pulse_gain.txt").write_text("buffer_gain = 1.2\n")
+    (tmp_path / "function_ss.txt").write_text("zt_ss_1 = 1\nzt_ss_2 = 1\nzt_ss_3 = 1\n")
+    code, figures, _ = run_script(script, tmp_path)
+    assert code != 0
+    assert not figures
