@@ -37,7 +37,7 @@ def trapezoid(time, start, rise, flat):
 # function.py
 
 def function_case(folder, gains, references):
-    time = np.arange(0, 5e-6, 0.1e-9)
+    time = np.arange(50001) * 0.1e-9  # 0 to 5 us inclusive: the last segment ends at 5 us
     levels = np.select([time < 2e-6, time < 3e-6, time < 4e-6], [10e-9, 20e-6, 200e-6], 2e-3)
     tone = 0.2 * levels * np.sin(2 * math.pi * 10e6 * time)
     gain = np.select([time < 3e-6, time < 4e-6], [gains[0], gains[1]], gains[2])
@@ -77,14 +77,15 @@ def pulse_case(folder, out_flat, out_scale, last_scale=None):
     time = np.arange(0, 1000e-9, 0.05e-9)
     current = np.full_like(time, 1e-6)
     out = np.zeros_like(time)
-    for number, start in enumerate(np.arange(50e-9, 950e-9, 100e-9)):
+    starts = 50e-9 + 100e-9 * np.arange(9)  # nine pulses, 50 to 850 ns; six start after 300 ns
+    for number, start in enumerate(starts):
         current += 2e-3 * trapezoid(time, start, 0.5e-9, 4.5e-9)
         scale = out_scale
         if last_scale is not None and number == 8:
             scale = last_scale
         out -= scale * 0.3 * trapezoid(time, start + 1e-9, 0.5e-9, out_flat)
     buffer_in = np.zeros_like(time)
-    for start in np.arange(50e-9, 950e-9, 100e-9):
+    for start in starts:
         buffer_in -= 0.25 * trapezoid(time, start + 1e-9, 0.5e-9, out_flat)
     write_table(folder / "pulse.txt", ["time", "iin", "vbuf_in", "vout"], [time, current, buffer_in, out])
     (folder / "pulse_gain.txt").write_text(f"buffer_gain = {0.3 / 0.25}\n")
