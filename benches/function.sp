@@ -1,7 +1,8 @@
 * function: whole circuit from a supply ramp, 10 MHz tones on three photocurrent levels
 .include design/tia.sp
-.param v0=0 idc=0
-vsup vsup 0 pwl(0 {v0} 1u {vdd})
+.param ramp=1 idc=0
+* ramp=1: the supply rises from 0 V in 1 us; ramp=0: it stands at vdd
+vsup vsup 0 pwl(0 {vdd * (1 - ramp)} 1u {vdd})
 rsup vsup vdd 1
 
 * photodiode: levels with 0.5 ns optical edges, 20% tone at 10 MHz
@@ -17,7 +18,7 @@ cload2 outn 0 200f
 .save v(lev) v(outp) v(outn)
 .control
 * small-signal reference at each level
-alterparam v0 = {vdd}
+alterparam ramp = 0
 set index = 1
 foreach level 20e-6 200e-6 2e-3
   alterparam idc = $level
@@ -32,7 +33,7 @@ foreach level 20e-6 200e-6 2e-3
 end
 
 * transient from power-up
-alterparam v0 = 0
+alterparam ramp = 1
 alterparam idc = 0
 reset
 tran 0.1n 5u 0 0.2n uic

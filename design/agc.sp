@@ -9,13 +9,14 @@ XPB pb pb vdd vdd sg13_lv_pmos w=4u l=1u             ; pMOS reference for the so
 * rest bias of vg
 XPREP vg pb vdd vdd sg13_lv_pmos w=0.5u l=4u         ; about 0.6 uA, 1/32 of the reference
 XMREP vg vg out vss sg13_lv_nmos w=1.5u l=0.5u       ; replica of M10 at 1/16 width, holds vg one rest gate-source above out
-XCVG vg vss cap_cmim w=36.5u l=36.5u                 ; 2 pF holds vg against M10's gate capacitance, filters its noise
+XCVG vg vdd cap_cmim w=36.5u l=36.5u                 ; 2 pF holds vg against M10's gate capacitance; to vdd so vg starts high at power-up and the replica pulls it down fast
 
 * thresholds above out
-XPTH outs2 pb vdd vdd sg13_lv_pmos w=0.5u l=1u       ; 2.5 uA through the threshold resistors into out
+XPTH outs8 pb vdd vdd sg13_lv_pmos w=0.5u l=1u       ; 2.5 uA through the threshold resistors into out
 XRTH1 outs out vss rppd w=0.5u l=15.5u               ; 8 kohm gives the 20 mV regulation threshold
 XRTH2 outs4 outs vss rppd w=0.5u l=15.5u             ; 8 kohm more gives the 40 mV attack threshold
 XRTH3 outs2 outs4 vss rppd w=0.5u l=15.5u            ; 8 kohm more gives the 60 mV mean threshold
+XRTH4 outs8 outs2 vss rppd w=0.5u l=70u              ; 36 kohm more gives the 150 mV mean-path boost threshold
 
 * peak comparator
 XNT1 tail1 ib vss vss sg13_lv_nmos w=1u l=1u         ; 10 uA tail
@@ -25,17 +26,19 @@ XPA cpb cpb vdd vdd sg13_lv_pmos w=2u l=0.5u         ; mirror load
 XPBM cmp cpb vdd vdd sg13_lv_pmos w=2u l=0.5u        ; mirror output, cmp falls when the drop passes 20 mV
 XPI att cmp vdd vdd sg13_lv_pmos w=1u l=0.13u        ; inverts cmp so that att idles at vss, where the attack device is off
 XNI att ib vss vss sg13_lv_nmos w=0.2u l=1u          ; 2 uA pull-down of att
+XPU1 cmp vss vdd vdd sg13_lv_pmos w=0.15u l=20u      ; about 0.2 uA keeps cmp high, and the attack off, while the bias starts; shifts the threshold by a few mV
+XNW att vdd vss vss sg13_lv_nmos w=0.15u l=20u       ; about 0.3 uA keeps att low while the bias starts
 
 * peak hold
-XM13 hold att vss vss sg13_lv_nmos w=0.5u l=0.5u     ; fast attack, a few tens of uA so one pulse moves hold by about 0.1 V
-XC1 hold vss cap_cmim w=36.5u l=36.5u                ; 2 pF hold capacitor
+XM13 hold att vss vss sg13_lv_nmos w=0.3u l=1u       ; fast attack of about 15 uA: a 2 mA pulse moves hold by tens of mV, a level step overshoots less
+XC1 hold vdd cap_cmim w=36.5u l=36.5u                ; 2 pF hold capacitor, to vdd (M15's source) so hold starts at vdd and M15 off at power-up
 
 * slow regulation of the drop at 20 mV
-XNT3 tail3 ib vss vss sg13_lv_nmos w=0.15u l=6u      ; 0.25 uA tail keeps this loop near 40 kHz, so the ac sweep sees no AGC peaking
+XNT3 tail3 ib vss vss sg13_lv_nmos w=0.6u l=1.5u     ; 4 uA tail: the regulation settles a level step within the 1 us segments, its corner stays below 1 MHz
 XM18A hold in tail3 vss sg13_lv_nmos w=2u l=0.5u     ; pulls hold down while the drop exceeds 20 mV
 XM18B sb outs tail3 vss sg13_lv_nmos w=2u l=0.5u     ; reference side at out plus 20 mV
-XPSB sb sb vdd vdd sg13_lv_pmos w=0.5u l=2u          ; mirror load
-XPSH hold sb vdd vdd sg13_lv_pmos w=0.5u l=2u        ; releases hold at 0.25 uA, 0.125 V/us on 2 pF
+XPSB sb sb vdd vdd sg13_lv_pmos w=2u l=1u            ; mirror load, wide so its overdrive stays small
+XPSH hold sb vdd vdd sg13_lv_pmos w=2u l=1u          ; releases hold at up to 4 uA and lets it rise to within 0.1 V of vdd, where M15 is off
 
 * vg drive
 XM15 vg hold vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ; pulls vg to within 50 mV of vdd against the replica
@@ -49,6 +52,15 @@ XPMB int mpa vdd vdd sg13_lv_pmos w=2u l=0.5u        ; int rises while the drop 
 XCSH1 int vss cap_cmim w=58u l=58u                   ; 5 pF, with its twin sets the shunt loop corner below 1 MHz
 XCSH2 int vss cap_cmim w=58u l=58u                   ; 5 pF
 XM17 vdd int vsh vss sg13_lv_nmos w=4u l=0.13u       ; follower drives the rppd divider behind vsh
+
+* mean-path boost: charges int fast while the drop exceeds 150 mV, off in steady state
+XNT4 tail4 ib vss vss sg13_lv_nmos w=1u l=1u         ; 10 uA tail
+XM19A cmb in tail4 vss sg13_lv_nmos w=2u l=0.5u      ; pair as in the peak comparator
+XM19B cbb outs8 tail4 vss sg13_lv_nmos w=2u l=0.5u   ; compares against out plus 150 mV
+XPC cbb cbb vdd vdd sg13_lv_pmos w=2u l=0.5u         ; mirror load
+XPCM cmb cbb vdd vdd sg13_lv_pmos w=2u l=0.5u        ; cmb sits at vdd until the drop passes 150 mV, then falls
+XPU2 cmb vss vdd vdd sg13_lv_pmos w=0.15u l=20u      ; keeps cmb high, and the boost off, while the bias starts
+XMB int cmb vdd vdd sg13_lv_pmos w=2u l=0.5u         ; about 50 uA into the 10 pF of int, 5 V/us; gate-source near 0 at rest
 
 * wire estimates
 Cw1 pb vss 2f
@@ -65,4 +77,8 @@ Cw10 int vss 2f
 Cw12 outs4 vss 2f
 Cw13 tail3 vss 2f
 Cw14 sb vss 2f
+Cw15 outs8 vss 2f
+Cw16 tail4 vss 2f
+Cw17 cmb vss 2f
+Cw18 cbb vss 2f
 .ends

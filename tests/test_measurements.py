@@ -135,3 +135,47 @@ def test_garbled_input_fails(tmp_path, script, name):
     code, figures, _ = run_script(script, tmp_path)
     assert code != 0
     assert not figures
+
+
+# settle.py
+
+def settle_case(folder, tau, excess):
+    """Step from 10 uA to 1 mA at 500 ns with a 5% tone at 50 MHz; the transimpedance starts at
+    (1 + excess) times its final 1 kOhm and returns to it with time constant tau."""
+    time = np.arange(40001) * 0.05e-9
+    level = np.where(time < 500e-9, 10e-6, 1e-3)
+    tone = 0.05 * level * np.sin(2 * math.pi * 50e6 * time)
+    after = np.clip(time - 500e-9, 0, None)
+    gain = 1000 * (1 + np.where(time < 500e-9, 0, excess * np.exp(-after / tau)))
+    write_table(folder / "settle.txt", ["time", "iin", "vout"], [time, level + tone, -gain * tone])
+
+
+def test_settle_known_time(tmp_path):
+    # 1 dB band reached when exp(-t/tau) = 0.122, at 2.1 tau = 105 ns; judged by whole 20 ns cycles
+    settle_case(tmp_path, 50e-9, 1.0)
+    code, figures, _ = run_script("settle.py", tmp_path)
+    assert code == 0
+    assert figures["settle_ns"] == pytest.approx(100, abs=20)
+    assert figures["zt_final_dbohm"] == pytest.approx(60, abs=0.05)
+
+
+def test_settle_doubled_time_constant(tmp_path):
+    settle_case(tmp_path, 100e-9, 1.0)
+    code, figures, _ = run_script("settle.py", tmp_path)
+    assert code == 0
+    assert figures["settle_ns"] == pytest.approx(200, abs=20)
+
+
+def test_settle_dip_counts(tmp_path):
+    # A transimpedance that starts low: 1 dB below when 0.5 exp(-t/tau) = 0.109, at 1.52 tau = 76 ns
+    settle_case(tmp_path, 50e-9, -0.5)
+    code, figures, _ = run_script("settle.py", tmp_path)
+    assert code == 0
+    assert figures["settle_ns"] == pytest.approx(80, abs=20)
+
+
+def test_settle_unsettled_fails(tmp_path):
+    settle_case(tmp_path, 2e-6, 1.0)
+    code, figures, _ = run_script("settle.py", tmp_path)
+    assert code != 0
+    assert not figures

@@ -1,0 +1,25 @@
+# krater-optic: the two commands of the README, and the whole CI.
+# signoff is a tool that the project needs; only its last line SIGNOFF PASS is a sign-off.
+
+CONFIG := signoff/tia.toml
+
+.PHONY: typical test ci clean
+
+# Main job: the function and ac benches at the typical corner on the schematic, then the table
+typical:
+	signoff sim $(CONFIG) function --corner tt --samples 0
+	cp build/signoff/tia.sim.function/spec/table.md build/typical_function.md
+	signoff sim $(CONFIG) ac --corner tt --samples 0
+	cp build/signoff/tia.sim.ac/spec/table.md build/typical_ac.md
+	@cat build/typical_function.md build/typical_ac.md
+
+# Tests of the measurement scripts
+test:
+	python3 -m pytest -q tests
+
+# Everything that CI runs
+ci:
+	.ci/run
+
+clean:
+	rm -rf build

@@ -1,0 +1,128 @@
+* loop: phase margin of the core feedback loop at each AGC operating point,
+* by Tian's double injection at the break out -> fb, with the AGC held by 1 F on vg and vsh
+.include design/tia.sp
+.param iph=10n
+vsup vsup 0 {vdd}
+rsup vsup vdd 1
+iph 0 in dc {iph}
+cpd in 0 3p
+xdut in out fb outp outn vdd 0 tia
+* the probe: voltage injection in series, current injection into the driving side
+vinj out fb dc 0 ac 0
+iinj 0 out dc 0 ac 0
+* the AGC held at its operating point: open at dc, a short to ground in the ac runs
+chold1 xdut.vg 0 1
+chold2 xdut.vsh 0 1
+cload1 outp 0 200f
+cload2 outn 0 200f
+.control
+set failed = 0
+set pm1 = 1000
+set pm2 = 1000
+set pm3 = 1000
+set n1 = 0
+set n2 = 0
+set n3 = 0
+set vg0 = 0
+set vsh0 = 0
+foreach i 1e-8 1.78e-8 3.16e-8 5.62e-8 1e-7 1.78e-7 3.16e-7 5.62e-7 1e-6 1.78e-6 3.16e-6 5.62e-6 1e-5 1.78e-5 3.16e-5 5.62e-5 1e-4 1.78e-4 3.16e-4 5.62e-4 1e-3 1.78e-3 2e-3
+  alterparam iph=$i
+  reset
+  op
+  let vgop = v(xdut.vg)
+  let vshop = v(xdut.vsh)
+  if $vg0 = 0
+    set vg0 = "$&vgop"
+    set vsh0 = "$&vshop"
+  end
+  let dvg = vgop - $vg0
+  let dvsh = vshop - $vsh0
+  let code = 1
+  if dvg > 5m
+    let code = 2
+  end
+  if dvsh > 5m
+    let code = 3
+  end
+  set rcode = "$&code"
+  set vgnow = "$&vgop"
+  set vshnow = "$&vshop"
+
+  * run 1: voltage injection
+  alter vinj acmag = 1
+  alter iinj acmag = 0
+  ac dec 20 100k 20g
+  set run1 = "$curplot"
+  let v1 = v(out)
+  let i1 = i(vinj)
+  * run 2: current injection
+  alter vinj acmag = 0
+  alter iinj acmag = 1
+  ac dec 20 100k 20g
+  let v2 = v(out)
+  let i2 = i(vinj)
+  let d = 2 * ({$run1}.i1 * v2 - {$run1}.v1 * i2) + {$run1}.v1 + i2
+  let t = -1 / (1 - 1 / d)
+  let tdb = db(t)
+  let tph = 180 / pi * cph(t)
+  let fc = -1
+  let pm = -1000
+  meas ac fc when tdb=0 fall=1
+  meas ac pmph find tph when tdb=0 fall=1
+  meas ac a0db find tdb at=1e6
+  if fc < 0
+    set failed = 1
+    echo "error: no loop crossover at $i A"
+  end
+  let pm = 180 + pmph
+  let a0lin = 10 ^ (a0db / 20)
+  let fcm = fc / 1e6
+  set region = inactive
+  if $rcode = 2
+    set region = one-active
+  end
+  if $rcode = 3
+    set region = both-active
+  end
+  echo "sweep $i A $region pm $&pm deg fc $&fcm MHz a0 $&a0lin vg $vgnow vsh $vshnow"
+  if $rcode = 1
+    if pm < $pm1
+      set pm1 = "$&pm"
+    end
+    let count = $n1 + 1
+    set n1 = "$&count"
+  end
+  if $rcode = 2
+    if pm < $pm2
+      set pm2 = "$&pm"
+    end
+    let count = $n2 + 1
+    set n2 = "$&count"
+  end
+  if $rcode = 3
+    if pm < $pm3
+      set pm3 = "$&pm"
+    end
+    let count = $n3 + 1
+    set n3 = "$&count"
+  end
+  destroy all
+end
+if $failed = 1
+  echo "error: a sweep point has no loop crossover; no figures"
+  quit 1
+end
+echo "points_inactive = $n1"
+echo "points_one = $n2"
+echo "points_both = $n3"
+if $n1 > 0
+  echo "pm_inactive_deg = $pm1"
+end
+if $n2 > 0
+  echo "pm_one_deg = $pm2"
+end
+if $n3 > 0
+  echo "pm_both_deg = $pm3"
+end
+.endc
+.end

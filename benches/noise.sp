@@ -1,0 +1,57 @@
+* noise: input-referred noise from 1 to 150 MHz at every inactive operating point
+.include design/tia.sp
+.param iph=10n
+vsup vsup 0 {vdd}
+rsup vsup vdd 1
+iph 0 in dc {iph} ac 1
+cpd in 0 3p
+xdut in out fb outp outn vdd 0 tia
+vfb out fb 0
+cload1 outp 0 200f
+cload2 outn 0 200f
+.control
+set worst = 0
+set points = 0
+set vg0 = 0
+set vsh0 = 0
+foreach i 1e-8 1.78e-8 3.16e-8 5.62e-8 1e-7 1.78e-7 3.16e-7 5.62e-7 1e-6 1.78e-6 3.16e-6 5.62e-6 1e-5 1.78e-5 3.16e-5 5.62e-5 1e-4 1.78e-4 3.16e-4 5.62e-4 1e-3 1.78e-3 2e-3
+  alterparam iph=$i
+  reset
+  op
+  let vgop = v(xdut.vg)
+  let vshop = v(xdut.vsh)
+  if $vg0 = 0
+    set vg0 = "$&vgop"
+    set vsh0 = "$&vshop"
+  end
+  let dvg = vgop - $vg0
+  let dvsh = vshop - $vsh0
+  let active = 0
+  if dvg > 5m
+    let active = 1
+  end
+  if dvsh > 5m
+    let active = 1
+  end
+  if active = 0
+    * the totals plot holds rms values of the noise integrated over the band
+    noise v(outp, outn) iph dec 50 1meg 150meg
+    let inrms = inoise_total * 1e9
+    let onrms = onoise_total * 1e3
+    echo "sweep $i A inactive in_rms $&inrms nA out_rms $&onrms mV"
+    if inrms > $worst
+      set worst = "$&inrms"
+    end
+    let next = $points + 1
+    set points = "$&next"
+  end
+  destroy all
+end
+if $points = 0
+  echo "error: no inactive operating point; no figure"
+  quit 1
+end
+echo "points_inactive = $points"
+echo "in_rms_na = $worst"
+.endc
+.end

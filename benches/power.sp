@@ -1,0 +1,38 @@
+* power: supply power from transients, idle (dark) and under the 2 mA pulse train
+.include design/tia.sp
+.param amp=0
+vsup vsup 0 {vdd}
+rsup vsup vdd 1
+* photocurrent: 10 nA dark, plus 5 ns pulses of amp every 100 ns with 0.5 ns optical edges
+vlev lev 0 pulse(10n {10n + amp} 50n 0.5n 0.5n 4.5n 100n)
+bph 0 in i = v(lev)
+cpd in 0 3p
+xdut in out fb outp outn vdd 0 tia
+vfb out fb 0
+cload1 outp 0 200f
+cload2 outn 0 200f
+.save i(vsup) v(vsup)
+.control
+* idle: dark, averaged over the last 500 ns of 1 us
+tran 0.1n 1u
+let p = -i(vsup) * v(vsup)
+meas tran pidle avg p from=0.5u to=1u
+let pidle_mw = pidle * 1e3
+echo "idle_mw = $&pidle_mw"
+set idle = "$&pidle_mw"
+destroy all
+* pulse train: 2 mA pulses, averaged over 10 whole periods after the first 300 ns
+alterparam amp = 2m
+reset
+tran 0.05n 1.3u
+let p = -i(vsup) * v(vsup)
+meas tran ptrain avg p from=0.3u to=1.3u
+let ptrain_mw = ptrain * 1e3
+echo "pulse_train_mw = $&ptrain_mw"
+set worst = "$&ptrain_mw"
+if ptrain_mw < $idle
+  set worst = $idle
+end
+echo "power_mw = $worst"
+.endc
+.end

@@ -1,0 +1,31 @@
+* pulse: 5 ns pulses of 2 mA every 100 ns for 1.3 us, from the dark operating point
+.include design/tia.sp
+vsup vsup 0 {vdd}
+rsup vsup vdd 1
+* photocurrent: 10 nA dark, 2 mA pulses with 0.5 ns optical edges, 5 ns wide at half amplitude
+vlev lev 0 pulse(10n 2m 50n 0.5n 0.5n 4.5n 100n)
+bph 0 in i = v(lev)
+iac 0 in dc 0 ac 1
+cpd in 0 3p
+xdut in out fb outp outn vdd 0 tia
+vfb out fb 0
+cload1 outp 0 200f
+cload2 outn 0 200f
+.save v(lev) v(outp) v(outn) v(xdut.s2dp) v(xdut.s2dn)
+.control
+* small-signal gain of the output buffer at the dark operating point, at 10 MHz
+op
+ac lin 1 10e6 10e6
+let gbuf = mag(v(outp) - v(outn)) / mag(v(xdut.s2dp) - v(xdut.s2dn))
+echo "buffer_gain = $&gbuf" > pulse_gain.txt
+echo "buffer_gain_ss = $&gbuf"
+destroy all
+tran 0.05n 1.3u
+let iin = v(lev)
+let vbin = v(xdut.s2dp) - v(xdut.s2dn)
+let vout = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata pulse.txt iin vbin vout
+.endc
+.end

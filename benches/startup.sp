@@ -1,0 +1,51 @@
+* startup: supply ramps from 0 V in 1 us and in 100 us; time from the ramp's end until the
+* three bias currents and the core output stay within 2% of their final values
+.include design/tia.sp
+.param tramp=1u
+vsup vsup 0 pwl(0 0 {tramp} {vdd})
+rsup vsup vdd 1
+iph 0 in dc 10n
+cpd in 0 3p
+xdut in out fb outp outn vdd 0 tia
+vfb out fb 0
+cload1 outp 0 200f
+cload2 outn 0 200f
+.save v(out)
+.save @n.xdut.xbias.xmo1.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo2.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo3.nsg13_lv_pmos[ids]
+.control
+set worst = 0
+foreach ramp 1e-6 100e-6
+  alterparam tramp = $ramp
+  reset
+  let tstop = $ramp + 30e-6
+  let tfin = $ramp + 28e-6
+  set tstopv = "$&tstop"
+  set tfinv = "$&tfin"
+  tran 1n $tstopv 0 20n uic
+  * the last time each quantity (1 to 3: bias currents to agc, s2d, outbuf; 4: core output) lies outside 2% of its mean over the run's last 2 us
+  let late = 0
+  let x1 = @n.xdut.xbias.xmo1.nsg13_lv_pmos[ids]
+  let x2 = @n.xdut.xbias.xmo2.nsg13_lv_pmos[ids]
+  let x3 = @n.xdut.xbias.xmo3.nsg13_lv_pmos[ids]
+  let x4 = v(out)
+  foreach k 1 2 3 4
+    let x = x$k
+    meas tran xfin avg x from=$tfinv to=$tstopv
+    let outside = abs(x / xfin - 1) gt 0.02
+    let last = vecmax(outside * time) - $ramp
+    let lastus = last * 1e6
+    echo "ramp $ramp s: quantity $k final $&xfin, last outside 2% at $&lastus us after the ramp"
+    if last > late
+      let late = last
+    end
+  end
+  let lateus = late * 1e6
+  echo "ramp $ramp s: time_us $&lateus"
+  if lateus > $worst
+    set worst = "$&lateus"
+  end
+  destroy all
+end
+echo "time_us = $worst"
+.endc
+.end
