@@ -35,10 +35,10 @@ XC1 hold vdd cap_cmim w=36.5u l=36.5u                ; 2 pF hold capacitor, to v
 
 * slow regulation of the drop at 20 mV
 XNT3 tail3 ib vss vss sg13_lv_nmos w=0.6u l=1.5u     ; 4 uA tail: the regulation settles a level step within the 1 us segments, its corner stays below 1 MHz
-XM18A hold in tail3 vss sg13_lv_nmos w=2u l=0.5u     ; pulls hold down while the drop exceeds 20 mV
-XM18B sb outs tail3 vss sg13_lv_nmos w=2u l=0.5u     ; reference side at out plus 20 mV
-XPSB sb sb vdd vdd sg13_lv_pmos w=2u l=1u            ; mirror load, wide so its overdrive stays small
-XPSH hold sb vdd vdd sg13_lv_pmos w=2u l=1u          ; releases hold at up to 4 uA and lets it rise to within 0.1 V of vdd, where M15 is off
+XM18A hold in tail3 vss sg13_lv_nmos w=4u l=1u       ; pulls hold down while the drop exceeds 20 mV; long for a sharp onset of regulation
+XM18B sb outs tail3 vss sg13_lv_nmos w=4u l=1u       ; reference side at out plus 20 mV
+XPSB sb sb vdd vdd sg13_lv_pmos w=4u l=2u            ; mirror load, wide for a small overdrive, long for output resistance
+XPSH hold sb vdd vdd sg13_lv_pmos w=4u l=2u          ; releases hold at up to 4 uA and lets it rise to within 0.1 V of vdd, where M15 is off
 
 * vg drive
 XM15 vg hold vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ; pulls vg to within 50 mV of vdd against the replica
@@ -46,9 +46,13 @@ XM15 vg hold vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ; pulls vg to within 50 mV 
 * mean path
 XNT2 tail2 ib vss vss sg13_lv_nmos w=0.2u l=2u       ; about 1 uA tail sets the slow slew of the mean path
 XM16A mpa in tail2 vss sg13_lv_nmos w=2u l=0.5u      ; pair as in the peak comparator
-XM16B int outs2 tail2 vss sg13_lv_nmos w=2u l=0.5u   ; compares against out plus 60 mV
+XM16B mpb outs2 tail2 vss sg13_lv_nmos w=2u l=0.5u   ; compares against out plus 60 mV
 XPMA mpa mpa vdd vdd sg13_lv_pmos w=2u l=0.5u        ; mirror load
 XPMB int mpa vdd vdd sg13_lv_pmos w=2u l=0.5u        ; int rises while the drop exceeds 60 mV
+XPMC mpb mpb vdd vdd sg13_lv_pmos w=2u l=0.5u        ; reference side's diode
+XPMD mnb mpb vdd vdd sg13_lv_pmos w=2u l=0.5u        ; copies the reference side down
+XNMA mnb mnb vss vss sg13_lv_nmos w=1u l=1u          ; nMOS diode
+XNMB int mnb vss vss sg13_lv_nmos w=1u l=1u          ; sinks from int, so int rests at 0 V and vsh stays off at every corner
 XCSH1 int vss cap_cmim w=58u l=58u                   ; 5 pF, with its twin sets the shunt loop corner below 1 MHz
 XCSH2 int vss cap_cmim w=58u l=58u                   ; 5 pF
 XM17 vdd int vsh vss sg13_lv_nmos w=4u l=0.13u       ; follower drives the rppd divider behind vsh
@@ -74,6 +78,8 @@ Cw7 hold vss 2f
 Cw8 tail2 vss 2f
 Cw9 mpa vss 2f
 Cw10 int vss 2f
+Cw19 mpb vss 2f
+Cw20 mnb vss 2f
 Cw12 outs4 vss 2f
 Cw13 tail3 vss 2f
 Cw14 sb vss 2f
