@@ -3,7 +3,7 @@
 
 CONFIG := signoff/tia.toml
 
-.PHONY: typical test ci clean
+.PHONY: typical test poles ci clean
 
 # Main job: the function and ac benches at the typical corner on the schematic, then the table
 typical:
@@ -16,6 +16,11 @@ typical:
 # Tests of the measurement scripts
 test:
 	python3 -m pytest -q tests
+
+# Each core stage's pole at tt and slow_cold (no row reads it, so signoff run skips it)
+poles:
+	signoff sim $(CONFIG) poles --corner tt --samples 0
+	signoff sim $(CONFIG) poles --corner slow_cold --samples 0
 
 # Everything that CI runs
 ci:
