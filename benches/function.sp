@@ -6,8 +6,11 @@ vsup vsup 0 pwl(0 {vdd * (1 - ramp)} 1u {vdd})
 rsup vsup vdd 1
 
 * photodiode: levels with 0.5 ns optical edges, 20% tone at 10 MHz
-vlev lev 0 pwl(0 10n 2u 10n 2.0005u 20u 3u 20u 3.0005u 200u 4u 200u 4.0005u 2m 5u 2m)
-bph 0 in i = v(lev) * (1 + 0.2 * sin(2 * pi * 10e6 * time)) + idc
+.param resp=0.44
+vopt popt 0 pwl(0 {10n/resp} 2u {10n/resp} 2.0005u {20u/resp} 3u {20u/resp} 3.0005u {200u/resp} 4u {200u/resp} 4.0005u {2m/resp} 5u {2m/resp})
+* photocurrent, 0.44 A/W of the optical power, read back as the voltage of iph
+bpd iph 0 v = resp * v(popt) * (1 + 0.2 * sin(2 * pi * 10e6 * time))
+bph 0 in i = v(iph) + idc
 iac 0 in dc 0 ac 1
 cpd in 0 3p
 
@@ -15,7 +18,7 @@ xdut in out fb outp outn vdd 0 tia
 vfb out fb 0
 cload1 outp 0 200f
 cload2 outn 0 200f
-.save v(lev) v(outp) v(outn)
+.save v(iph) v(outp) v(outn)
 .control
 * small-signal reference at each level
 alterparam ramp = 0
@@ -37,7 +40,7 @@ alterparam ramp = 1
 alterparam idc = 0
 reset
 tran 0.1n 5u 0 0.2n uic
-let iin = v(lev) * (1 + 0.2 * sin(2 * pi * 10e6 * time))
+let iin = v(iph)
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

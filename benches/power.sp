@@ -4,8 +4,11 @@
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
 * photocurrent: 10 nA dark, plus 5 ns pulses of amp every 100 ns with 0.5 ns optical edges
-vlev lev 0 pulse(10n {10n + amp} 50n 0.5n 0.5n 4.5n 100n)
-bph 0 in i = v(lev)
+.param resp=0.44
+vopt popt 0 pulse({10n/resp} {(10n + amp)/resp} 50n 0.5n 0.5n 4.5n 100n)
+* photocurrent, 0.44 A/W of the optical power, read back as the voltage of iph
+bpd iph 0 v = resp * v(popt)
+bph 0 in i = v(iph)
 cpd in 0 3p
 xdut in out fb outp outn vdd 0 tia
 vfb out fb 0

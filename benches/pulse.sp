@@ -3,15 +3,18 @@
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
 * photocurrent: 10 nA dark, 2 mA pulses with 0.5 ns optical edges, 5 ns wide at half amplitude
-vlev lev 0 pulse(10n 2m 50n 0.5n 0.5n 4.5n 100n)
-bph 0 in i = v(lev)
+.param resp=0.44
+vopt popt 0 pulse({10n/resp} {2m/resp} 50n 0.5n 0.5n 4.5n 100n)
+* photocurrent, 0.44 A/W of the optical power, read back as the voltage of iph
+bpd iph 0 v = resp * v(popt)
+bph 0 in i = v(iph)
 iac 0 in dc 0 ac 1
 cpd in 0 3p
 xdut in out fb outp outn vdd 0 tia
 vfb out fb 0
 cload1 outp 0 200f
 cload2 outn 0 200f
-.save v(lev) v(outp) v(outn) v(xdut.s2dp) v(xdut.s2dn)
+.save v(iph) v(outp) v(outn) v(xdut.s2dp) v(xdut.s2dn)
 .control
 * small-signal gain of the output buffer at the dark operating point, at 10 MHz
 op
@@ -21,7 +24,7 @@ echo "buffer_gain = $&gbuf" > pulse_gain.txt
 echo "buffer_gain_ss = $&gbuf"
 destroy all
 tran 0.05n 1.3u
-let iin = v(lev)
+let iin = v(iph)
 let vbin = v(xdut.s2dp) - v(xdut.s2dn)
 let vout = v(outp) - v(outn)
 set wr_singlescale
