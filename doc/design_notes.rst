@@ -87,10 +87,32 @@ instead, which lowers M10's resistance and takes the transimpedance to 58.8 dBΩ
 Noise
 -----
 
-The noise row is not met: 107 nA at tt, worst at 5.6 µA. A contribution listing of .noise at
-tt shows that the tails and degeneration resistors of the s2d and the output buffer supply
-more than half of the output noise power, against about 15 nA that the plan allows after the
-core. M10 gives about a tenth.
+The noise row was first missed: 107 nA at tt, worst at 5.6 µA. A contribution listing of
+.noise at tt showed that the tails and degeneration resistors of the s2d and the output buffer
+supplied more than half of the output noise power, against about 15 nA that the plan allows
+after the core. M10 gave about a tenth.
+
+The output buffer was reworked for noise. Stage 1 is now a pMOS pair on one common tail with
+its degeneration split into two halves, so the tail's noise is common mode; stage 2 is
+pseudo-differential, each source to vss through its own rppd, with no tail device. The buffer
+draws about 0.35 mA more (power 8.69 mW at tt). ``signoff sim`` of the noise bench gives
+92.2 nA at tt, 93.8 at slow_hot, 100.8 at fast_cold, 103.3 at fast_hot and 109.5 at
+slow_cold, so the row is met at tt and still missed at three corners. The same rework brought
+buffer clipping to 0.95 dB at slow_cold (2.73 dB before), because the pMOS pair keeps its
+conducting device saturated when the s2d drives it nearly single-ended there. The s2d is
+unchanged and is the next place to take noise out.
+
+Function at slow_hot after the buffer rework
+--------------------------------------------
+
+The function row at slow_hot went from 1.04 to 2.61 dB with the new buffer, all of it on the
+20 µA level. Saving the inner nodes of that run showed the same core behaviour with both
+buffers: on the step from 10 nA, `vg` overshoots to 1.10 V and is still releasing at the end
+of the 1 µs segment (1.025 V), so the tone at `out` grows from 2.5 to 4.5 mV peak to peak
+across the segment. The old buffer's gain rose with the offset that the step left on its
+coupling capacitors and hid part of that shortfall; the new one holds its gain. The cause is
+the peak path's overshoot on a fast level step against a release that the architecture wants
+slow (τ ≥ 10 µs), and it stays on the pending list under the function row.
 
 Bench notes
 -----------
