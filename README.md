@@ -1,0 +1,108 @@
+# krater-optic
+
+krater-optic is the transimpedance front end for the receiver of an optical fibre-sensing chip
+in IHP SG13G2 at 1.2 V. It turns the photocurrent of a 3 pF photodiode (0.44 A/W) into a
+differential voltage for the next stage, with at least 66 dBΩ and 150 MHz in its linear region,
+and a three-region automatic gain control (AGC) keeps it out of saturation from 10 nA to 2 mA.
+It uses only sg13_lv MOS, rppd and cap_cmim, in hand-written SPICE, and has no logic.
+
+The core is a three-stage push-pull inverter cascade with an nMOS (M10) as its feedback
+resistor. The AGC lowers the core's gain together with M10's resistance, so the loop crossover
+stays in place while it compresses (gain tracking). Its peak path drives M10's gate `vg`; its
+mean path drives `vsh`, which turns on the shunt nMOS M11 behind an rppd divider. A
+single-to-differential stage with a high-pass below 1 MHz and a two-stage differential buffer
+follow.
+
+## Block diagram
+
+```
+            photodiode: 0.44 A/W, 3 pF
+                 | in
+     +-----------v-----------+   out    +-------+  s2dp, s2dn  +--------+  outp, outn
+     | tia_core              |--------->|  s2d  |------------->| outbuf |-----> next stage
+     | 3 push-pull inverters |<--+ fb   +---^---+              +---^----+      (200 fF each)
+     | M10 feedback (gate vg)|   |          | ib_s2d                | ib_buf
+     | M11 shunt, R1/R2      |   |      +---+---------------------+---+
+     +----^-----------^------+   |      |            bias             |
+          | vg        | vsh      |      +---------------+-------------+
+          |           |          |                      | ib_agc
+     +----+-----------+----------+----------------------v----+
+     | agc: peak path (attack, hold, regulation) -> vg       |
+     |      mean path (integrator, boost) -> vsh             |
+     |      replica of M10 sets vg's resting overdrive       |
+     +--------------------------------------------------------+
+       senses in and out
+```
+
+One file a block under `design/`: `tia_core.sp`, `agc.sp`, `s2d.sp`, `outbuf.sp`, `bias.sp`,
+and the top `tia.sp` that joins them with the estimated wire loads between blocks.
+
+## Results
+
+Every row of the specification, with its figure at the typical corner on the schematic (all
+five blocks as transistors). Status is the sign-off's verdict over every corner: met, or
+pending with the reason in `signoff/pending`.
+
+All figures come from one run: `.ci/run` on a clean clone of commit 3355377, 2026-12-22
+(`signoff run signoff/tia.toml`, verdict SIGNOFF OPEN, 208 s of wall time). The worst column
+is over the five corners, or over the 20 fixed-seed mismatch samples at tt for a mismatch row.
+
+| Row | Limit | tt | Worst (where) | Status |
+|---|---|---|---|---|
+| transimpedance | ≥ 66 dBΩ | 70.10 dBΩ | 67.57 (fast_cold) | met |
+| transimpedance_mismatch | ≥ 66 dBΩ | | 67.74 (tt sample 4) | met |
+| bandwidth | ≥ 150 MHz | 163.8 MHz | 116.5 (slow_hot) | pending |
+| bandwidth_stretch (stretch, gates nothing) | ≥ 250 MHz | 163.8 MHz | 116.5 (slow_hot) | missed |
+| phase_margin_inactive | ≥ 50° | 86.6° | 76.7 (slow_cold) | met |
+| phase_margin_one_active | ≥ 50° | 82.7° | 78.8 (slow_cold) | met |
+| phase_margin_both_active | ≥ 50° | 91.9° | 83.3 (slow_cold) | met |
+| phase_margin_inactive_mismatch | ≥ 50° | | 84.7 (tt sample 2) | met |
+| phase_margin_one_active_mismatch | ≥ 50° | | 81.2 (tt sample 15) | met |
+| phase_margin_both_active_mismatch | ≥ 50° | | 90.6 (tt sample 13) | met |
+| noise (1 to 150 MHz, input-referred) | ≤ 100 nA | 92.2 nA | 109.5 (slow_cold) | pending |
+| pulse_width | ≤ 15 % | 1.82 % | 33.0 (slow_hot) | pending |
+| pulse_width_mismatch | ≤ 15 % | | 2.30 (tt sample 4) | met |
+| buffer_clipping | ≤ 1 dB | 0.44 dB | 0.95 (slow_cold) | met |
+| settling | ≤ 300 ns | 240 ns | 240 (tt) | met |
+| power (tt only) | ≤ 14 mW | 8.69 mW | 8.69 (tt) | met |
+| function_typical (tt only) | ≤ 1 dB | 0.51 dB | 0.51 (tt) | met |
+| function | ≤ 1 dB | 0.51 dB | 2.61 (slow_hot) | pending |
+| startup | ≤ 20 µs | 0.15 µs | 0.40 (slow_hot) | met |
+| model_agreement | ≤ 1.5 dB | | | pending: the model is not built |
+| lower_corner (the project's own row) | ≤ 1 MHz | 0.94 MHz | 1.71 (fast_cold) | pending |
+
+The core is not drawn yet, so no figure here comes from an extracted layout, and the
+Verilog-A model is not built, so none comes from the model.
+
+## Tools
+
+The project needs:
+
+- `signoff`, the machine's sign-off command. It judges what the project has built; only a last
+  line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed is on the
+  pending list `signoff/pending`.
+- ngspice with the OSDI models of the kit, and the IHP SG13G2 kit under `$PDK_ROOT`
+  (`/opt/pdk` by default).
+- python3 with numpy, scipy and pytest, make and patch (`.ci/run` installs them).
+
+## Commands
+
+On a fresh machine:
+
+    make typical    # main job: the function and ac benches at tt, then their tables
+    make test       # tests of the measurement scripts (pytest)
+
+`.ci/run` is the whole CI: it installs what it uses, runs `make test`, then
+`signoff run signoff/tia.toml`, and prints the pending list and its wall time. `make poles`
+prints each core stage's pole at tt and slow_cold.
+
+## Where things are
+
+- `design/`: one SPICE subcircuit a block, with the reason for each size beside the device.
+- `benches/`: one ngspice deck a bench (ac, loop, noise, pulse, settle, power, function,
+  startup, poles) and the Python measurements run after pulse, settle and function.
+- `tests/`: pytest tests of the measurements, their input cases, and the planted faults.
+- `signoff/`: the configuration `tia.toml`, the copy of the locked limits, and the pending list.
+- `doc/design_review.rst`: the project's review table, one line for each finding of the
+  design review and of the second review of the plan.
+- `doc/design_notes.rst`: each design failure met, with its cause and fix.
