@@ -68,14 +68,17 @@ from the run named in the README's results table.
    * - 8
      - The s2d pair was linear over only about one overdrive and clipped at slow_cold.
      - Likely misses buffer_clipping
-     - The pair is degenerated with rppd. Its 1 dB point at slow_cold is still short
-       of 0.4 V (pending with buffer_clipping).
+     - The pair is degenerated with rppd. The s2d still drives the buffer nearly
+       single-ended at slow_cold; the buffer's pMOS first stage takes that, and
+       buffer_clipping is 0.95 dB at slow_cold (met, with little margin).
      - pulse bench; row buffer_clipping
    * - 9
      - The output buffer could not be DC-coupled at 1.14 V.
      - Likely misses buffer_clipping at slow corners
-     - Each stage is AC-coupled from its own bias; the second stage's tail follows a
-       resistor reference so the output common mode stays between 0.6 and 0.8 V.
+     - Each stage is AC-coupled from its own bias: the first, a pMOS pair on a common
+       tail, from a replica of its gate bias; the second, pseudo-differential with rppd
+       to vss, from a self-biased replica so the output common mode stays between 0.6
+       and 0.8 V.
      - pulse bench at slow corners; function row
    * - 10
      - M11's leakage misclassified regions at fast_hot.
@@ -87,8 +90,9 @@ from the run named in the README's results table.
    * - 11
      - The noise bench ran at only two points.
      - Risk of a false pass
-     - .noise runs at every inactive point. The noise row is still missed: the s2d and
-       output buffer add more than half of the output noise (pending).
+     - .noise runs at every inactive point. After the buffer's rework the noise row is
+       met at tt (92.2 nA) and missed at slow_cold, fast_cold and fast_hot (pending);
+       the s2d is the largest part left.
      - noise bench; row noise
    * - R1
      - At slow_cold M10 may lack the gate drive to rest as planned or to carry a 2 mA pulse.
