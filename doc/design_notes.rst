@@ -10,10 +10,10 @@ Stage poles at slow_cold
 
 With stages 2 and 3 at their first, lighter sizes, stage 2's own pole was 0.67 GHz at
 slow_cold, because it had to drive stage 3's gates from a starved inverter. Stage 2 was
-doubled (48/96 µm) and stage 3 set to 40/80 µm. The poles bench (``make poles``) now gives,
-inside the whole circuit with the loop open, 1.09, 1.90 and 2.09 GHz for stages 1 to 3 at
-slow_cold and 2.37, 4.31 and 6.51 GHz at tt. The open loop has A0 = 6.6 and a 0.67 GHz corner
-at slow_cold, and A0 = 8.0 with a 1.61 GHz corner at tt.
+doubled (48/96 µm) and stage 3 set to 40/80 µm. The poles bench (``make poles`` on commit
+acbc66c) now gives, inside the whole circuit with the loop open, 1.09, 1.88 and 2.23 GHz for
+stages 1 to 3 at slow_cold and 2.37, 4.28 and 6.65 GHz at tt. The open loop has A0 = 6.6 and a
+0.67 GHz corner at slow_cold, and A0 = 8.0 with a 1.64 GHz corner at tt.
 
 Stage 1 is still below the 1.5 GHz at which the plan asks for the split gate. It is not
 built in this cut: the phase margin is 76.5° and the bandwidth 176 MHz at slow_cold, so the
