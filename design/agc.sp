@@ -1,5 +1,5 @@
 * agc: peak path to vg, mean path to vsh, replica rest bias
-.subckt agc in out vg vsh ib vdd vss
+.subckt agc in out vg vgp vsh rep ib vdd vss
 
 * bias mirrors
 XNB ib ib vss vss sg13_lv_nmos w=2u l=1u             ; takes the 20 uA reference
@@ -7,8 +7,10 @@ XNP pb ib vss vss sg13_lv_nmos w=2u l=1u             ; 20 uA into the pMOS diode
 XPB pb pb vdd vdd sg13_lv_pmos w=4u l=1u             ; pMOS reference for the sources below
 
 * rest bias of vg
-XPREP vg pb vdd vdd sg13_lv_pmos w=0.5u l=4u         ; about 0.6 uA, 1/32 of the reference
-XMREP vg vg out vss sg13_lv_nmos w=1.5u l=0.5u       ; replica of M10 at 1/16 width, holds vg one rest gate-source above out
+XPREP vg pb vdd vdd sg13_lv_pmos w=4.6u l=4u         ; about 6 uA into the replica in the core
+XPRS rs pb vdd vdd sg13_lv_pmos w=4.6u l=4u          ; its twin, for the sink below
+XNRS rs rs vss vss sg13_lv_nmos w=4.6u l=4u          ; sink mirror diode
+XNREP rep rs vss vss sg13_lv_nmos w=4.6u l=4.65u      ; takes the replica's current back out of rep, so the low-pass resistor carries no DC
 XCVG vg vdd cap_cmim w=36.5u l=36.5u                 ; 2 pF holds vg against M10's gate capacitance; to vdd so vg starts high at power-up and the replica pulls it down fast
 
 * thresholds above out
@@ -28,6 +30,10 @@ XPI att cmp vdd vdd sg13_lv_pmos w=1u l=0.13u        ; inverts cmp so that att i
 XNI att ib vss vss sg13_lv_nmos w=0.2u l=1u          ; 2 uA pull-down of att
 XPU1 cmp vss vdd vdd sg13_lv_pmos w=0.15u l=20u      ; about 0.2 uA keeps cmp high, and the attack off, while the bias starts; shifts the threshold by a few mV
 XNW att vdd vss vss sg13_lv_nmos w=0.15u l=20u       ; about 0.3 uA keeps att low while the bias starts
+
+* parallel feedback gate
+XPG vgp cmp vdd vdd sg13_lv_pmos w=2u l=0.13u        ; lifts vgp while the drop exceeds the attack threshold
+XNG vgp cmp vss vss sg13_lv_nmos w=1u l=0.13u        ; holds vgp at vss otherwise
 
 * peak hold
 XM13 hold att vss vss sg13_lv_nmos w=0.3u l=1u       ; fast attack of about 15 uA: a 2 mA pulse moves hold by tens of mV, a level step overshoots less
@@ -68,6 +74,7 @@ XMB int cmb vdd vdd sg13_lv_pmos w=2u l=0.5u         ; about 50 uA into the 10 p
 
 * wire estimates
 Cw1 pb vss 2f
+Cw21 rs vss 2f
 Cw2 outs vss 2f
 Cw3 outs2 vss 2f
 Cw4 tail1 vss 2f
