@@ -13,24 +13,38 @@ cload2 outn 0 200f
 set zmin = 1000
 set bwmin = 1e12
 set flmax = 0
-set vg0 = 0
+set vgs0 = 0
 set vsh0 = 0
+set dropmax = 0
+set topinactive = 0
+set r10 = 0
 foreach i 1e-8 1.78e-8 3.16e-8 5.62e-8 1e-7 1.78e-7 3.16e-7 5.62e-7 1e-6 1.78e-6 3.16e-6 5.62e-6 1e-5 1.78e-5 3.16e-5 5.62e-5 1e-4 1.78e-4 3.16e-4 5.62e-4 1e-3 1.78e-3 2e-3
   alterparam iph=$i
   reset
   op
-  let vgop = v(xdut.vg)
+  let vgsop = v(xdut.vg) - v(out)
   let vshop = v(xdut.vsh)
-  if $vg0 = 0
-    set vg0 = "$&vgop"
+  let dropop = (v(in) - v(out)) * 1e3
+  if $vgs0 = 0
+    set vgs0 = "$&vgsop"
     set vsh0 = "$&vshop"
   end
-  let dvg = vgop - $vg0
+  let dvgs = vgsop - $vgs0
   let dvsh = vshop - $vsh0
-  set vgnow = "$&vgop"
+  set vgsnow = "$&vgsop"
   set vshnow = "$&vshop"
+  set dropnow = "$&dropop"
+  if dropop > $dropmax
+    set dropmax = "$&dropop"
+  end
+
+  * M10's resting resistance from its drop at 1 uA, where the AGC is still at rest
+  if $i = 1e-6
+    let r10op = (v(in) - v(out)) / abs(i(vfb))
+    set r10 = "$&r10op"
+  end
   let code = 0
-  if dvg > 5m
+  if dvgs > 5m
     let code = 1
   end
   if dvsh > 5m
@@ -51,8 +65,10 @@ foreach i 1e-8 1.78e-8 3.16e-8 5.62e-8 1e-7 1.78e-7 3.16e-7 5.62e-7 1e-6 1.78e-6
   let zlim = z10 - 3
   meas ac fh when zt=zlim fall=last
   meas ac fl when zt=zlim rise=1
-  echo "sweep $i A $region zt $&z10 dBOhm bw $&fh Hz lower $&fl Hz vg $vgnow vsh $vshnow"
+  echo "sweep $i A $region zt $&z10 dBOhm bw $&fh Hz lower $&fl Hz vgs $vgsnow vsh $vshnow drop $dropnow mV"
   if $rcode = 0
+    let top = $i * 1e6
+    set topinactive = "$&top"
     if z10 < $zmin
       set zmin = "$&z10"
     end
@@ -70,5 +86,8 @@ let flm = $flmax / 1e6
 echo "zt_dbohm = $zmin"
 echo "bw_mhz = $&bwm"
 echo "lower_corner_mhz = $&flm"
+echo "r10_rest_ohm = $r10"
+echo "agc_drop_mv = $dropmax"
+echo "inactive_top_ua = $topinactive"
 .endc
 .end

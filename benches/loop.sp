@@ -1,5 +1,5 @@
 * loop: phase margin of the core feedback loop at each AGC operating point,
-* by Tian's double injection at the break out -> fb, with the AGC held by 1 F on vg and vsh
+* by Tian's double injection at the break out -> fb, with the AGC held by 1 F on vg, vgp and vsh
 .include design/tia.sp
 .param iph=10n
 vsup vsup 0 {vdd}
@@ -13,6 +13,7 @@ iinj 0 out dc 0 ac 0
 * the AGC held at its operating point: open at dc, a short to ground in the ac runs
 chold1 xdut.vg 0 1
 chold2 xdut.vsh 0 1
+chold3 xdut.vgp 0 1
 cload1 outp 0 200f
 cload2 outn 0 200f
 .control
@@ -23,29 +24,29 @@ set pm3 = 1000
 set n1 = 0
 set n2 = 0
 set n3 = 0
-set vg0 = 0
+set vgs0 = 0
 set vsh0 = 0
 foreach i 1e-8 1.78e-8 3.16e-8 5.62e-8 1e-7 1.78e-7 3.16e-7 5.62e-7 1e-6 1.78e-6 3.16e-6 5.62e-6 1e-5 1.78e-5 3.16e-5 5.62e-5 1e-4 1.78e-4 3.16e-4 5.62e-4 1e-3 1.78e-3 2e-3
   alterparam iph=$i
   reset
   op
-  let vgop = v(xdut.vg)
+  let vgsop = v(xdut.vg) - v(out)
   let vshop = v(xdut.vsh)
-  if $vg0 = 0
-    set vg0 = "$&vgop"
+  if $vgs0 = 0
+    set vgs0 = "$&vgsop"
     set vsh0 = "$&vshop"
   end
-  let dvg = vgop - $vg0
+  let dvgs = vgsop - $vgs0
   let dvsh = vshop - $vsh0
   let code = 1
-  if dvg > 5m
+  if dvgs > 5m
     let code = 2
   end
   if dvsh > 5m
     let code = 3
   end
   set rcode = "$&code"
-  set vgnow = "$&vgop"
+  set vgsnow = "$&vgsop"
   set vshnow = "$&vshop"
 
   * run 1: voltage injection
@@ -84,7 +85,7 @@ foreach i 1e-8 1.78e-8 3.16e-8 5.62e-8 1e-7 1.78e-7 3.16e-7 5.62e-7 1e-6 1.78e-6
   if $rcode = 3
     set region = both-active
   end
-  echo "sweep $i A $region pm $&pm deg fc $&fcm MHz a0 $&a0lin vg $vgnow vsh $vshnow"
+  echo "sweep $i A $region pm $&pm deg fc $&fcm MHz a0 $&a0lin vgs $vgsnow vsh $vshnow"
   if $rcode = 1
     if pm < $pm1
       set pm1 = "$&pm"

@@ -12,22 +12,22 @@ cload2 outn 0 200f
 .control
 set worst = 0
 set points = 0
-set vg0 = 0
+set vgs0 = 0
 set vsh0 = 0
 foreach i 1e-8 1.78e-8 3.16e-8 5.62e-8 1e-7 1.78e-7 3.16e-7 5.62e-7 1e-6 1.78e-6 3.16e-6 5.62e-6 1e-5 1.78e-5 3.16e-5 5.62e-5 1e-4 1.78e-4 3.16e-4 5.62e-4 1e-3 1.78e-3 2e-3
   alterparam iph=$i
   reset
   op
-  let vgop = v(xdut.vg)
+  let vgsop = v(xdut.vg) - v(out)
   let vshop = v(xdut.vsh)
-  if $vg0 = 0
-    set vg0 = "$&vgop"
+  if $vgs0 = 0
+    set vgs0 = "$&vgsop"
     set vsh0 = "$&vshop"
   end
-  let dvg = vgop - $vg0
+  let dvgs = vgsop - $vgs0
   let dvsh = vshop - $vsh0
   let active = 0
-  if dvg > 5m
+  if dvgs > 5m
     let active = 1
   end
   if dvsh > 5m

@@ -14,7 +14,7 @@ xdut in out fb outp outn vdd 0 tia
 vfb out fb 0
 cload1 outp 0 200f
 cload2 outn 0 200f
-.save v(iph) v(outp) v(outn) v(xdut.s2dp) v(xdut.s2dn)
+.save v(iph) v(outp) v(outn) v(xdut.s2dp) v(xdut.s2dn) v(in)
 .control
 * small-signal gain of the output buffer at the dark operating point, at 10 MHz
 op
@@ -24,6 +24,16 @@ echo "buffer_gain = $&gbuf" > pulse_gain.txt
 echo "buffer_gain_ss = $&gbuf"
 destroy all
 tran 0.05n 1.3u
+
+* in's rise in a pulse, over the judged pulses, from its level just before the last pulse
+meas tran inpeak max v(in) from=300n to=1.3u
+meas tran inrest find v(in) at=1.249u
+let inrise = inpeak - inrest
+echo "in_excursion_v = $&inrise"
+meas tran inpeakall max v(in) from=0 to=300n
+meas tran inrest0 find v(in) at=49n
+let inrise0 = inpeakall - inrest0
+echo "first pulses: in rises $&inrise0 V"
 let iin = v(iph)
 let vbin = v(xdut.s2dp) - v(xdut.s2dn)
 let vout = v(outp) - v(outn)
