@@ -2,11 +2,25 @@
 # signoff is a tool that the project needs; only its last line SIGNOFF PASS is a sign-off.
 
 CONFIG := signoff/tia.toml
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+READY := $(VENV)/installed
 
-.PHONY: typical test poles ci clean
+# signoff runs the benches' scripts as python3, so the environment's python3 comes first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: typical test poles crossings ci clean
+
+# Python packages that the measurements and their tests import, in a virtual environment,
+# since a system Python may refuse pip installs
+$(READY): requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $(READY)
 
 # Main job: the function and ac benches at the typical corner on the schematic, then the table
-typical:
+typical: $(READY)
 	signoff sim $(CONFIG) function --corner tt --samples 0
 	cp build/signoff/tia.sim.function/spec/table.md build/typical_function.md
 	signoff sim $(CONFIG) ac --corner tt --samples 0
@@ -14,13 +28,20 @@ typical:
 	@cat build/typical_function.md build/typical_ac.md
 
 # Tests of the measurement scripts
-test:
-	python3 -m pytest -q tests
+test: $(READY)
+	$(PYTHON) -m pytest -q tests
 
 # Each core stage's pole at tt and slow_cold (no row reads it, so signoff run skips it)
 poles:
 	signoff sim $(CONFIG) poles --corner tt --samples 0
 	signoff sim $(CONFIG) poles --corner slow_cold --samples 0
+
+# The shortest benches of each block at the crossings of the specification's ranges, outside CI
+CROSSINGS := x_slow_cold_fast_passives,x_slow_hot_fast_passives,x_fast_cold_slow_passives,x_fast_hot_slow_passives,x_fast_hot_low_supply,x_slow_cold_high_supply,x_sf_cold,x_sf_hot,x_fs_cold,x_fs_hot
+crossings: $(READY)
+	-signoff sim crossings/crossings.toml ac loop noise pulse startup saturation --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings
+	$(PYTHON) crossings/table.py build/crossings/spec/values.csv > build/crossings/table.md
+	@cat build/crossings/table.md
 
 # Everything that CI runs
 ci:
