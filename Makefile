@@ -3,10 +3,10 @@
 
 CONFIG := signoff/tia.toml
 
-.PHONY: typical test poles ci clean
+.PHONY: typical test poles layout layout-png ci clean
 
-# Main job: the function and ac benches at the typical corner on the schematic, then the table
-typical:
+# Main job: the function and ac benches at the typical corner, with the core extracted, then the table
+typical: layout
 	signoff sim $(CONFIG) function --corner tt --samples 0
 	cp build/signoff/tia.sim.function/spec/table.md build/typical_function.md
 	signoff sim $(CONFIG) ac --corner tt --samples 0
@@ -18,9 +18,19 @@ test:
 	python3 -m pytest -q tests
 
 # Each core stage's pole at tt and slow_cold (no row reads it, so signoff run skips it)
-poles:
+poles: layout
 	signoff sim $(CONFIG) poles --corner tt --samples 0
 	signoff sim $(CONFIG) poles --corner slow_cold --samples 0
+
+# The core's layout from the kit's PCells, and its picture for the documents
+KLAYOUT := KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout:
+	mkdir -p build/layout
+	$(KLAYOUT) -r layout/tia_core.py -rd out=build/layout/tia_core.gds
+
+layout-png: layout
+	$(KLAYOUT) -r layout/png.py -rd gds=build/layout/tia_core.gds -rd png=doc/tia_core_layout.png -rd width=900 -rd height=840
 
 # Everything that CI runs
 ci:

@@ -47,9 +47,4 @@ XC7 vdd vss cap_cmim w=36.5u l=36.5u
 XC8 vdd vss cap_cmim w=36.5u l=36.5u
 XC9 vdd vss cap_cmim w=36.5u l=36.5u
 XC10 vdd vss cap_cmim w=36.5u l=36.5u
-
-* wire estimates
-Cw1 n1 vss 2f
-Cw2 n2 vss 2f
-Cw3 shg vss 2f
 .ends

@@ -71,8 +71,33 @@ is over the five corners, or over the 20 fixed-seed mismatch samples at tt for a
 | model_agreement | ≤ 1.5 dB | | | pending: the model is not built |
 | lower_corner (the project's own row) | ≤ 1 MHz | 0.94 MHz | 1.71 (fast_cold) | pending |
 
-The core is not drawn yet, so no figure here comes from an extracted layout, and the
-Verilog-A model is not built, so none comes from the model.
+These figures come from a run before the core was drawn, so none of them comes from an
+extracted layout, and the Verilog-A model is not built, so none comes from the model. Since
+then every row of `signoff/tia.toml` runs with the core extracted from its layout.
+
+## Layout of the core
+
+Only the core is drawn. `layout/tia_core.py` places the kit's PCells one by one and wires them
+with plain shapes: the three stages in a row, with their pMOS above the nMOS and each gain-control
+device beside its load; below them M11 beside `in`, M10P, and M10's four fingers with the
+replica's one finger between them and a dummy at each end. R1 and R2 are 2 µm rppd strips
+(R1 in the middle, five units of R2 on each side, a dummy at each end), the low-pass resistor is
+folded into two 48 µm strips, and the capacitors take most of the area.
+
+![Layout of tia_core](doc/tia_core_layout.png)
+
+Each unit of R2 brings its own two contact heads, so the drawn R2 is about 11.7 kΩ where one
+20 µm strip would be 10.4 kΩ. The divider's ratio is that of the units (1 to 10).
+
+`signoff/tia_core.toml` signs off the drawn core alone: DRC, LVS, and the phase margin of its own
+loop (bench `core_loop`) at four points of the AGC, each found by bisection at every corner:
+
+| Point | Photocurrent | vg | vsh |
+|---|---|---|---|
+| rest | 10 nA | where the replica carries its 6 µA | 0 |
+| mid | where M10 drops 20 mV | halfway from rest to vdd − 50 mV | 0 |
+| full | 250 µA | vdd − 50 mV | 0 |
+| shunt | 2 mA | vdd − 50 mV | where M11 sinks 1.7 mA |
 
 ## Tools
 
@@ -83,6 +108,7 @@ The project needs:
   pending list `signoff/pending`.
 - ngspice with the OSDI models of the kit, and the IHP SG13G2 kit under `$PDK_ROOT`
   (`/opt/pdk` by default).
+- KLayout, which runs the kit's PCells to draw the core.
 - python3 with numpy, scipy and pytest, make and patch (`.ci/run` installs them).
 
 ## Commands
@@ -91,18 +117,22 @@ On a fresh machine:
 
     make typical    # main job: the function and ac benches at tt, then their tables
     make test       # tests of the measurement scripts (pytest)
+    make layout     # the core's GDS in build/layout (make typical builds it first)
 
-`.ci/run` is the whole CI: it installs what it uses, runs `make test`, then
-`signoff run signoff/tia.toml`, and prints the pending list and its wall time. `make poles`
-prints each core stage's pole at tt and slow_cold.
+`.ci/run` is the whole CI: it installs what it uses, runs `make test` and `make layout`, then
+`signoff run` on each configuration, and prints the pending list and its wall time. `make poles`
+prints each core stage's pole at tt and slow_cold, and `make layout-png` redraws the picture of
+the layout.
 
 ## Where things are
 
 - `design/`: one SPICE subcircuit a block, with the reason for each size beside the device.
+- `layout/`: the core's layout script and the script that draws its picture.
 - `benches/`: one ngspice deck a bench (ac, loop, noise, pulse, settle, power, function,
   startup, poles) and the Python measurements run after pulse, settle and function.
 - `tests/`: pytest tests of the measurements, their input cases, and the planted faults.
-- `signoff/`: the configuration `tia.toml`, the copy of the locked limits, and the pending list.
+- `signoff/`: the configurations `tia.toml` and `tia_core.toml`, the copies of the locked limits,
+  and the pending list.
 - `doc/design_review.rst`: the project's review table, one line for each finding of the
   design review and of the second review of the plan.
 - `doc/design_notes.rst`: each design failure met, with its cause and fix.
