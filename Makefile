@@ -10,7 +10,7 @@ READY := $(VENV)/installed
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: typical test poles crossings ci clean
+.PHONY: typical test poles crossings layout layout-png ci clean
 
 # Python packages that the measurements and their tests import, in a virtual environment,
 # since a system Python may refuse pip installs
@@ -19,8 +19,8 @@ $(READY): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $(READY)
 
-# Main job: the function and ac benches at the typical corner on the schematic, then the table
-typical: $(READY)
+# Main job: the function and ac benches at the typical corner, with the core extracted, then the table
+typical: $(READY) layout
 	signoff sim $(CONFIG) function --corner tt --samples 0
 	cp build/signoff/tia.sim.function/spec/table.md build/typical_function.md
 	signoff sim $(CONFIG) ac --corner tt --samples 0
@@ -32,16 +32,26 @@ test: $(READY)
 	$(PYTHON) -m pytest -q tests
 
 # Each core stage's pole at tt and slow_cold (no row reads it, so signoff run skips it)
-poles:
+poles: layout
 	signoff sim $(CONFIG) poles --corner tt --samples 0
 	signoff sim $(CONFIG) poles --corner slow_cold --samples 0
 
 # The shortest benches of each block at the crossings of the specification's ranges, outside CI
 CROSSINGS := x_slow_cold_fast_passives,x_slow_hot_fast_passives,x_fast_cold_slow_passives,x_fast_hot_slow_passives,x_fast_hot_low_supply,x_slow_cold_high_supply,x_sf_cold,x_sf_hot,x_fs_cold,x_fs_hot
-crossings: $(READY)
+crossings: $(READY) layout
 	-signoff sim crossings/crossings.toml ac loop noise pulse startup saturation --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings
 	$(PYTHON) crossings/table.py build/crossings/spec/values.csv > build/crossings/table.md
 	@cat build/crossings/table.md
+
+# The core's layout from the kit's PCells, and its picture for the documents
+KLAYOUT := KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout:
+	mkdir -p build/layout
+	$(KLAYOUT) -r layout/tia_core.py -rd out=build/layout/tia_core.gds
+
+layout-png: layout
+	$(KLAYOUT) -r layout/png.py -rd gds=build/layout/tia_core.gds -rd png=doc/tia_core_layout.png -rd width=900 -rd height=840
 
 # Everything that CI runs
 ci:
