@@ -1,29 +1,43 @@
 * s2d: single-to-differential stage
 .subckt s2d in outp outn ib vdd vss
 
-* bias: mirror reference, gate bias lifted by Rshift
-XMref nb nb vss vss sg13_lv_nmos w=5u l=0.5u ng=1       ; 20 uA, long L for tail mirror accuracy at low Vds
-XRshift ib nb vss rppd w=0.5u l=25u                     ; 13k: pair sources near 0.16 V, favours the falling step
-Cwnb nb vss 2f
+* The pair's gate bias is a diode at high current density plus an rppd drop that tracks the
+* drop across one degeneration half. The diode's Vgs falls with temperature and process about as
+* fast as the pair's Vgs plus the tail's Vdsat rise, so the tail keeps 120 to 135 mV of margin at
+* every corner. A mirror-derived bias (tail gate plus an rppd) falls too fast and starves the tail hot.
+
+* tail reference
+XMref ib ib vss vss sg13_lv_nmos w=20u l=0.5u ng=2        ; 20 uA at 1 uA/um, matches XMt's finger width
+XMm pd ib vss vss sg13_lv_nmos w=10u l=0.5u ng=1         ; about 15 uA into the pMOS copy below
+
+* gate bias
+XMpd pd pd vdd vdd sg13_lv_pmos w=80u l=1u ng=8          ; 0.2 uA/sq keeps XMq's Vsdsat at 0.1 to 0.15 V
+XMq gs pd vdd vdd sg13_lv_pmos w=80u l=1u ng=8           ; sources about 15 uA, 0.12 V margin at slow corners
+XRg gs gd vss rppd w=0.5u l=13u                          ; 6.7k, drops 0.10 V against 0.13 V across XRsa
+XMs gd gd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1      ; 100 uA/um, same length as the pair so it follows the pair's Vth
 
 * high-pass input and decoupled reference gate
-XCin in ga cap_cmim w=52u l=52u                         ; 4 pF with Rbiasa: 500 kHz corner
-XRbiasa ga ib vss rppd w=0.5u l=154u                    ; 80k, low enough that its noise stays below 1 MHz
-XRbiasb gb ib vss rppd w=0.5u l=154u                    ; matches Rbiasa so both gates settle alike
-XCdec gb vss cap_cmim w=52u l=52u                       ; same corner as the input side
+XCin in ga cap_cmim w=73u l=73u                          ; 8 pF, so the pair's gate capacitance costs little gain
+XRbiasa ga gs vss rppd w=0.5u l=77u                      ; 39k with XCin: 490 kHz at tt, 400 to 610 kHz over corners
+XRbiasb gb gs vss rppd w=0.5u l=77u                      ; matches XRbiasa so both gates settle alike
+XCdec gb vss cap_cmim w=73u l=73u                        ; same corner as the input side
 Cwga ga vss 2f
 Cwgb gb vss 2f
 
-* degenerated pair with split tail
-XMa outn ga sa vss sg13_lv_nmos w=96u l=0.13u ng=12     ; 4 uA/um: low overdrive leaves room for the rising step
-XMb outp gb sb vss sg13_lv_nmos w=96u l=0.13u ng=12     ; matches XMa
-XRdeg sa sb vss rppd w=1u l=4.2u                        ; 1.1k between sources sets gain and linear range
-XMta sa nb vss vss sg13_lv_nmos w=96u l=0.5u ng=12      ; 384 uA, 19.2 times the reference; wide for low Vdsat
-XMtb sb nb vss vss sg13_lv_nmos w=96u l=0.5u ng=12      ; matches XMta
+* pair on one tail, degeneration split in two halves
+* Note that the linear range is about the tail current times one half, 0.25 V, below the 0.39 V
+* that out swings at slow_cold. The pair then soft-limits the largest pulses, which keeps the
+* output buffer within 1 dB.
+XMa outn ga sa vss sg13_lv_nmos w=192u l=0.13u ng=24     ; 420 uA at 2.2 uA/um, moderate inversion for gm per current
+XMb outp gb sb vss sg13_lv_nmos w=192u l=0.13u ng=24     ; matches XMa
+XRsa sa t vss rppd w=2u l=2.05u                          ; 300, gain and linear range
+XRsb sb t vss rppd w=2u l=2.05u                          ; matches XRsa
+XMt t ib vss vss sg13_lv_nmos w=840u l=0.5u ng=84        ; 42 times XMref, 0.84 mA at 1 uA/um for a low Vdsat
 Cwsa sa vss 2f
 Cwsb sb vss 2f
+Cwt t vss 2f
 
 * loads
-XRloadp vdd outp vss rppd w=2u l=7.6u                   ; 1.0k: gain 1.3, 0.38 V drop, pole above 1 GHz
-XRloadn vdd outn vss rppd w=2u l=7.6u                   ; matches XRloadp
+XRloadp vdd outp vss rppd w=2u l=5.6u                    ; 760: differential gain 1.4 at tt, 0.32 V drop
+XRloadn vdd outn vss rppd w=2u l=5.6u                    ; matches XRloadp
 .ends s2d

@@ -1,0 +1,45 @@
+* saturation: smallest vds - vdsat over the current sources, tails and mirrors, at 10 nA and 2 mA
+.include design/tia.sp
+.param iph=10n
+vsup vsup 0 {vdd}
+rsup vsup vdd 1
+iph 0 in dc {iph}
+cpd in 0 3p
+xdut in out fb outp outn vdd 0 tia
+vfb out fb 0
+cload1 outp 0 200f
+cload2 outn 0 200f
+.control
+* PSP reports vds and vdss with the pMOS signs already turned, so vds - vdss is the margin of either type.
+* Diode-connected references are left out, as are amplifier outputs and pull-ups that rest at a rail by design.
+
+* agc, as in this checkout; the agc is being reworked, so this group follows it
+set agc = ( xagc.xnp.nsg13_lv_nmos xagc.xprep.nsg13_lv_pmos xagc.xprs.nsg13_lv_pmos xagc.xnrep.nsg13_lv_nmos xagc.xpth.nsg13_lv_pmos xagc.xnt1.nsg13_lv_nmos xagc.xnt2.nsg13_lv_nmos xagc.xnt3.nsg13_lv_nmos xagc.xnt4.nsg13_lv_nmos xagc.xpmd.nsg13_lv_pmos )
+
+* s2d, outbuf, bias
+set s2d = ( xs2d.xmt.nsg13_lv_nmos xs2d.xmm.nsg13_lv_nmos xs2d.xmq.nsg13_lv_pmos )
+set outbuf = ( xbuf.xmm1.nsg13_lv_nmos xbuf.xmm2.nsg13_lv_nmos xbuf.xmt1.nsg13_lv_pmos )
+set bias = ( xbias.xm1.nsg13_lv_nmos xbias.xm2.nsg13_lv_nmos xbias.xm3.nsg13_lv_pmos xbias.xmo1.nsg13_lv_pmos xbias.xmo2.nsg13_lv_pmos xbias.xmo3.nsg13_lv_pmos )
+
+set worst = 1e6
+set worstdev = none
+set worstiph = 0
+foreach i 1e-8 2e-3
+  alterparam iph=$i
+  reset
+  op
+  foreach dev $agc $s2d $outbuf $bias
+    let margin = (@n.xdut.{$dev}[vds] - @n.xdut.{$dev}[vdss]) * 1000
+    echo "device $dev iph $i A margin $&margin mV"
+    if margin < $worst
+      set worst = "$&margin"
+      set worstdev = $dev
+      set worstiph = $i
+    end
+  end
+  destroy all
+end
+echo "worst device $worstdev at $worstiph A"
+echo "margin_mv = $worst"
+.endc
+.end
