@@ -31,8 +31,8 @@ Cwgb1 gb1 vss 2f
 * stage 1 input coupling
 XCc1p inp g1p cap_cmim w=63u l=63u                         ; 6 pF against the pair's gate keeps about 96% of the signal
 XCc1n inn g1n cap_cmim w=63u l=63u                         ; matches XCc1p
-XRb1p g1p gb1 vss rppd w=0.5u l=960u                       ; 490k with 6 pF: 54 kHz corner
-XRb1n g1n gb1 vss rppd w=0.5u l=960u                       ; matches XRb1p
+XRb1p g1p gb1 vss rppd w=0.5u l=480u                       ; 250k with 6 pF: 106 kHz, so it settles after power-up as fast as at 3 pF
+XRb1n g1n gb1 vss rppd w=0.5u l=480u                       ; matches XRb1p
 Cwg1p g1p vss 2f
 Cwg1n g1n vss 2f
 
@@ -62,8 +62,8 @@ Cwsr2 sr2 vss 2f
 * stage 2 input coupling
 XCc2p d1p g2p cap_cmim w=63u l=63u                         ; 6 pF against the gate of XM2p keeps about 96% of the signal
 XCc2n d1n g2n cap_cmim w=63u l=63u                         ; matches XCc2p
-XRb2p g2p nr vss rppd w=0.5u l=960u                        ; 490k with 6 pF: 54 kHz corner
-XRb2n g2n nr vss rppd w=0.5u l=960u                        ; matches XRb2p
+XRb2p g2p nr vss rppd w=0.5u l=480u                        ; 250k with 6 pF: 106 kHz corner, as for stage 1
+XRb2n g2n nr vss rppd w=0.5u l=480u                        ; matches XRb2p
 Cwg2p g2p vss 2f
 Cwg2n g2n vss 2f
 
