@@ -87,20 +87,134 @@ instead, which lowers M10's resistance and takes the transimpedance to 58.8 dBΩ
 Noise
 -----
 
-The noise row was first missed: 107 nA at tt, worst at 5.6 µA. A contribution listing of
-.noise at tt showed that the tails and degeneration resistors of the s2d and the output buffer
+The noise row was first missed: 107 nA at tt, worst at 5.6 µA. A contribution listing of .noise
+at tt showed that the tails and degeneration resistors of the s2d and the output buffer
 supplied more than half of the output noise power, against about 15 nA that the plan allows
 after the core. M10 gave about a tenth.
 
-The output buffer was reworked for noise. Stage 1 is now a pMOS pair on one common tail with
-its degeneration split into two halves, so the tail's noise is common mode; stage 2 is
-pseudo-differential, each source to vss through its own rppd, with no tail device. The buffer
-draws about 0.35 mA more (power 8.69 mW at tt). ``signoff sim`` of the noise bench gives
-92.2 nA at tt, 93.8 at slow_hot, 100.8 at fast_cold, 103.3 at fast_hot and 109.5 at
-slow_cold, so the row is met at tt and still missed at three corners. The same rework brought
-buffer clipping to 0.95 dB at slow_cold (2.73 dB before), because the pMOS pair keeps its
-conducting device saturated when the s2d drives it nearly single-ended there. The s2d is
-unchanged and is the next place to take noise out.
+The output buffer was reworked for noise first. Stage 1 became a pMOS pair on one common tail
+with its degeneration split into two halves, so the tail's noise is common mode, and stage 2
+became pseudo-differential, each source to vss through its own rppd. With the core of commit
+6c896fb the noise bench's deck, run in ngspice with the corner's models, then gave 88.5 nA at
+tt and 117.4 nA at fast_hot, where the core's transimpedance is lowest and the stages behind it
+weigh most. At fast_hot the listing split the output noise power into 39% buffer, 37% s2d and
+24% core. The s2d's split tails XMta/XMtb alone were 14%, and they sat between −33 and +52 mV
+of saturation margin.
+
+The s2d now has one tail with its degeneration split into two halves, like buffer stage 1, so
+the tail's noise is common mode as well. Its halves (300 Ω each) and loads (760 Ω) are lower
+than the old 1.1k and 1k at about the same current (0.84 mA). Both buffer stages were brought
+to two thirds of their impedance at 1.5 times their current, about 1.1 mA more, and the
+coupling capacitors were enlarged (see below). The supply power at tt is 9.79 mW (``signoff sim``
+of the power bench on commit 410906f). ``signoff sim`` on commit 586dd86 gives:
+
+=========  ===================  ===============  ===========
+Corner     noise, 1 to 150 MHz  buffer_clipping  pulse_width
+=========  ===================  ===============  ===========
+tt         69.2 nA              0.50 dB          6.1 %
+slow_cold  61.5 nA              0.74 dB          7.9 %
+slow_hot   72.9 nA              0.63 dB          21.8 %
+fast_cold  73.5 nA              0.17 dB          27.8 %
+fast_hot   94.5 nA              0.29 dB          4.2 %
+=========  ===================  ===============  ===========
+
+At fast_hot the output noise power is now 37% buffer, 37% core and 26% s2d, and M10 alone is a
+fifth of it. The pulse widths at slow_hot and fast_cold are missed with the old blocks too
+(21.9% and 32.4% with the s2d, buffer and bias of commit 6c896fb), so they belong to the core
+and the AGC.
+
+Gate bias of the s2d
+--------------------
+
+The first common-tail s2d took its gate bias as before, from the tail mirror's gate plus an
+rppd drop. From slow_cold to fast_hot that bias falls by about twice what the pair needs,
+because both the mirror's Vgs and the reference current times rppd fall. The tail's margin was
+about 55 mV smaller at fast_hot than at slow_cold, and its Vdsat is about 55 mV higher hot.
+Raising the drop far enough for fast_hot would have put the gates near 1.1 V at slow_cold, and
+the bias output XMO2, which sourced the gate bias, already left saturation with the gates near
+1.0 V.
+
+The gate bias is now a diode of the pair's length at about 100 µA/µm (XMs) plus an rppd drop
+(XRg) that carries a copy of the reference current. The diode's Vgs falls over corners by about
+what the pair's Vgs falls, less the rise of the tail's Vdsat, and the drop across XRg follows
+the drop across one degeneration half. The tail now keeps 122 to 134 mV of margin at every
+corner. A pMOS copy (XMpd, XMq) feeds the diode, so XMO2 only drives the tail's diode and has
+more than 0.6 V of margin.
+
+Two attempts on the way failed. A resistor from the gate bias node to the tail's diode made the
+tail current follow the gate bias, so raising the bias raised the current and the tail stayed
+in triode. A reference diode drawn with 5 µm fingers against the tail's 10 µm fingers gave 36%
+more tail current than the width ratio. Every mirror in the s2d now pairs equal finger widths.
+
+Buffer clipping with the new s2d
+--------------------------------
+
+With a 1.3 mA tail, buffer clipping at slow_cold rose to 1.43 dB (pulse deck in ngspice). The
+s2d's gain is highest at slow_cold (1.50 against 1.33 at fast_hot in the final circuit),
+because its pair runs in moderate inversion, and out swings 0.39 V there in a 2 mA pulse. The
+old buffer alone at slow_cold compresses 0.7 dB for a balanced 0.5 V step but 1.7 dB when one
+input rises the whole way, and at the pulse peak the s2d's tail leaves saturation and drives
+the buffer mostly single-ended.
+
+We lowered the s2d's tail to 0.84 mA and kept its resistors. The pair's linear range, about the
+tail current times one half (0.25 V), is then below the 0.39 V at out, so the pair limits the
+top of the largest pulses softly and the buffer sees less. Buffer clipping fell to 0.74 dB at
+slow_cold and the pulse width error to 7.9%, while noise at fast_hot rose only from 93.3 to
+94.4 nA, because the resistors, not the pair, make the s2d's noise. Note that this is short of
+the plan's 0.4 V 1 dB point for the s2d input at slow_cold.
+
+Coupling capacitors and settling
+--------------------------------
+
+The pair's gate capacitance against the 4 pF input capacitor of the s2d and the 3 pF coupling
+capacitors of the buffer cost about 12% and 10% of gain each. The s2d input capacitors are now
+8 pF with 39k (corner 400 to 610 kHz), and the buffer's are 6 pF. Smaller kT/C noise from the
+bias resistors came with it.
+
+The buffer's capacitors were first kept on their 500k bias resistors. Function at tt then went
+from 1.51 to 3.16 dB on the 20 µA level (``signoff sim`` on commit 410906f), because a 3 µs
+time constant had not settled from power-up when that level began. The resistors are now 250k,
+which restores the 1.5 µs time constant, and function at tt is 1.51 dB again, as with the old
+s2d and buffer on the same core.
+
+Saturation margins
+------------------
+
+The bench saturation prints vds − vdsat of every current source, tail and mirror at 10 nA and 2
+mA, and names the worst device. PSP's ``vdss`` takes the place of vdsat, and it reports pMOS
+voltages with their signs turned. Diode-connected references are left out, because in weak
+inversion PSP puts vdss close to a diode's own Vds (the s2d's tail diode reads 20 mV at
+fast_hot) although a diode cannot leave saturation.
+
+Buffer XMm2 sank the replica current at the pair's gate bias, which is near 0.1 V at slow_cold,
+and had −26 mV there. No split of the stage 1 headroom gave both XMm2 and the tail XMt1 50 mV.
+XMm2 now works at the replica's own gate (gx), and the pair is biased from a 230k divider below
+it, whose drop adds to the tail's Vsd. XMt1 is 960 µm wide for a low Vsdsat. Bias XM2 had −5 mV
+at slow_cold because XM4's Vsg put pgate close to sense. The pMOS mirror (XM3, XM4, XMO1 to
+XMO3) now runs at 0.4 µA/sq, which lowers pgate's Vsg from 0.64 to 0.50 V at slow_cold, and the
+three output currents stay within 2.5% of their old values.
+
+``signoff sim`` of the saturation bench on commit 586dd86 gives these smallest margins:
+
+=========  =================  =========================
+Corner     s2d, outbuf, bias  agc, as in this checkout
+=========  =================  =========================
+tt         129 mV (s2d XMt)   −300 mV (XPREP, 2 mA)
+slow_cold  101 mV (XMt1)      −261 mV (XPREP, 2 mA)
+slow_hot   100 mV (XMt1)      −328 mV (XPREP, 2 mA)
+fast_cold  131 mV (s2d XMt)   −273 mV (XPREP, 2 mA)
+fast_hot   122 mV (s2d XMt)   −327 mV (XPREP, 2 mA)
+=========  =================  =========================
+
+The figure margin_mv is the agc's until its rework lands.
+
+Start-up figure of a few nanoseconds
+------------------------------------
+
+With the wider pMOS mirror the bias settles before the end of a 1 µs supply ramp at tt, and
+start-up printed 0.0034 µs (``signoff sim`` on commit 410906f). signoff read that as a figure
+without its unit's prefix and failed the row. The startup bench now lists ``time_us`` under
+``as_printed``.
 
 Function at slow_hot after the buffer rework
 --------------------------------------------

@@ -68,9 +68,10 @@ from the run named in the README's results table.
    * - 8
      - The s2d pair was linear over only about one overdrive and clipped at slow_cold.
      - Likely misses buffer_clipping
-     - The pair is degenerated with rppd. The s2d still drives the buffer nearly
-       single-ended at slow_cold; the buffer's pMOS first stage takes that, and
-       buffer_clipping is 0.95 dB at slow_cold (met, with little margin).
+     - The pair is degenerated with rppd, on one common tail with the degeneration in
+       two halves. At slow_cold its linear range is below the pulse at `out`, so it
+       limits the top of the largest pulses softly, and buffer_clipping is 0.74 dB there
+       with a pulse width error of 7.9%.
      - pulse bench; row buffer_clipping
    * - 9
      - The output buffer could not be DC-coupled at 1.14 V.
@@ -90,9 +91,9 @@ from the run named in the README's results table.
    * - 11
      - The noise bench ran at only two points.
      - Risk of a false pass
-     - .noise runs at every inactive point. After the buffer's rework the noise row is
-       met at tt (92.2 nA) and missed at slow_cold, fast_cold and fast_hot (pending);
-       the s2d is the largest part left.
+     - .noise runs at every inactive point. After the rework of the buffer and the s2d
+       the noise row is met at every corner, worst 94.5 nA at fast_hot, where the
+       buffer, the core and the s2d each give about a third of the noise power.
      - noise bench; row noise
    * - R1
      - At slow_cold M10 may lack the gate drive to rest as planned or to carry a 2 mA pulse.
