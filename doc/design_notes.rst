@@ -236,3 +236,63 @@ Bench notes
 - A ``meas`` prints its result as ``name = value``, and signoff reads every such line as a
   figure, so the measured vectors are named apart from the row figures.
 - The loop bench's Tian formula was checked on a resistive loop of known gain 5 before use.
+
+Replica finger width
+--------------------
+
+The replica first moved into the core as one 3 µm finger beside M10 redrawn in eight 3 µm
+fingers. At the same gate-source voltage the narrow fingers conduct about 30% less per µm
+(an op of M10 alone at tt: 5.0 kΩ in 3 µm fingers, 3.5 kΩ in 6 µm fingers, at 0.33 V), and
+the transimpedance rose to 76.8 dBΩ. M10 keeps its four 6 µm fingers and the replica is one
+6 µm finger, so both see the same narrow-width effect. Its resting resistance of 2.65 kΩ at tt
+then needs about 6 µA in the replica.
+
+Current in the low-pass resistor
+--------------------------------
+
+The replica's current returns to vss through a sink on `rep`, so that the 50 kΩ low-pass
+resistor carries no DC. With the sink taken from the nMOS reference mirror and the source from
+the pMOS one, `rep` sat 18 mV below `out` at tt, which lowered M10's gate-source voltage by as
+much and raised the transimpedance to 80 dBΩ. The sink now mirrors a twin of the source, and
+`rep` sits 2 mV below `out` at tt. Over corners the two mirrors still drift apart, which is one
+more reason for the reference that the AGC's rework brings.
+
+Loop gain for bandwidth
+-----------------------
+
+With each stage's load at 1/2.5 of its inverter, A0 was 7.9 at tt and the bandwidth 164 MHz.
+The loads are now a third (A0 12.8 at tt, loop bench at 10 nA), and the bandwidth is met at
+every corner (275 MHz at tt, 154.8 MHz at slow_cold in the CI run of commit a5b5765). The
+lighter loads lower each stage's own pole: stage 1 is at 2.01 GHz at tt and 0.76 GHz at
+slow_cold (``make poles`` on commit 5fe171e), and the one-active region keeps 59.7° at
+slow_cold.
+
+Function at tt after the rework
+-------------------------------
+
+The function row at tt, 0.51 dB with the first circuit, reads 1.51 dB with the new core and
+the reworked s2d and buffer, on the 20 µA segment. The AGC is still the first circuit's, so the
+attack fires on the 10 nA to 20 µA step and its slow release lowers the gain for most of the
+segment. The fix is the proportional attack of the AGC's rework, which has not landed. The row
+is on the pending list with its figure.
+
+Planted fault after the core was drawn
+--------------------------------------
+
+The circuit fault that drew the replica at the minimum length patched the core's schematic.
+Once the core runs from its layout, a change in its schematic no longer reaches the simulation,
+and that fault caught nothing (CI run of commit 9afbf7f). The circuit fault now sits in the top
+level, which stays a schematic: the agc's `rep` pin joined to `out` instead of the core's `rep`.
+The replica's current then flows through the low-pass resistor, M10 rests at 430 Ω, and the
+transimpedance falls to 55.3 dBΩ at tt.
+
+The AGC's rework
+----------------
+
+A rework of the AGC was started beside the work above: a current that rises with absolute
+temperature for the replica and the amplifiers, a servo that holds `rep` on `out`, and a
+proportional attack. Its ac sweeps put M10's resting resistance within 2.06 to 2.80 kΩ over
+the five corners and met the lower corner, the inactive region's top and the drop across M10
+everywhere, but its function and pulse transients still failed (up to 28 dB of compression on
+the 2 mA level at slow_hot), so it has not landed. The AGC in this commit has the first
+circuit's peak and mean paths with stand-in sources for the new replica.

@@ -112,3 +112,123 @@ from the run named in the README's results table.
        -3 dB frequency of every point, and the project's own row lower_corner holds it
        at or below 1 MHz.
      - ac bench; row lower_corner
+
+Review of the first circuit and of its revision
+-----------------------------------------------
+
+The first circuit was reviewed from its netlists, operating points and failing waveforms, and
+the revision of the plan that followed was read once more by a reviewer who had no part in it.
+Each finding has a line here. Figures come from ``.ci/run`` on a clean clone of commit a5b5765
+(the core extracted from its layout, the other blocks as schematics) unless another run is
+named. Only part of the revision is built: the core, the s2d, the output buffer and the bias
+are reworked and the core is drawn, while the AGC still has the first circuit's peak and mean
+paths with stand-in sources for the new replica. Each open item is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 10 32 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - C1
+     - M10's resting resistance followed temperature and supply (2.31 to 3.71 kΩ), and
+       the bandwidth fell to 116.5 MHz at slow_hot.
+     - Blocks bandwidth
+     - Partly fixed. The stage loads are now a third of their inverters (A0 near 13 at tt),
+       so the bandwidth row is met at every corner, worst 154.8 MHz at slow_cold. The
+       replica is still fed from the bias mirror, so the resting resistance spreads from
+       1.76 kΩ (fast_hot) to 5.93 kΩ (slow_cold) against 2.65 kΩ at tt. The current that
+       rises with absolute temperature is not built (pending ``ptat_replica``).
+     - ac bench prints ``r10_rest_ohm``; rows bandwidth and transimpedance
+   * - C2
+     - The replica's source was `out` itself, so `vg` fell whenever `out` fell.
+     - Likely misses pulse_width and noise
+     - Fixed. The replica is in the core, one 6 µm finger drawn between M10's four, on
+       `rep`, which a 50 kΩ rppd and 8 pF low-pass from `out`. A twin mirror takes the
+       replica's current back out of `rep`, so the resistor carries no DC (`rep` sits
+       2 mV below `out` at tt).
+     - core layout (LVS); noise row, met at every corner (worst 92.5 nA at fast_hot)
+   * - C3
+     - M10 saturated in a 2 mA pulse at slow_hot and the trailing edge was 33% late.
+     - Blocks pulse_width
+     - Partly fixed. XM10P (40/1 µm) is in the core on its own gate line `vgp`, which
+       rests at vss. The agc drives `vgp` from its 40 mV comparator for now, so `in`
+       still rises 0.98 V at slow_hot and pulse_width misses at fast_cold and slow_hot
+       (pending).
+     - pulse bench prints ``in_excursion_v``; rows pulse_width and input_excursion
+   * - C4
+     - M11's gate stopped at 0.43 V at slow_cold, so the core saturated at 2 mA.
+     - Blocks the 2 mA end of the range
+     - Not fixed: the pMOS driver of the divider is not built (pending ``shunt_driver``).
+       The largest drop across M10 is 352 mV at slow_cold.
+     - project row agc_drop
+   * - C5
+     - The attack fired on a 10 nA to 20 µA step and overshot by 95 mV at slow_hot.
+     - Blocks function at hot corners
+     - Not fixed: the proportional attack is not built (pending ``proportional_attack``).
+       Function is 3.16 dB at slow_hot and 1.51 dB at tt.
+     - rows function and function_typical
+   * - C6
+     - Regions were classified by the rise of `vg`, which follows `out`.
+     - Misjudges the inactive rows
+     - The classifier is fixed: ac, loop and noise now classify by `vg` − `out` and by
+       `vsh`. The onset is not yet sharp: the inactive region ends at 3.16 µA at tt and at
+       1.0 µA at fast_hot (pending).
+     - project row inactive_top
+   * - C7
+     - The lower corner reached 1.71 MHz at fast_cold.
+     - Blocks the sub-MHz high-pass
+     - Not fixed: the AGC amplifiers are not biased from a temperature-tracking current
+       (pending ``agc_ptat_bias``). The lower corner is 6.85 MHz at fast_hot.
+     - project row lower_corner
+   * - C8
+     - The s2d's split tails were in triode and the largest noise source at slow_cold.
+     - Blocks noise
+     - Fixed in s2d, outbuf and bias: one common tail with split degeneration, every
+       device of those blocks with at least 100 mV of margin. The agc's own sources still
+       leave saturation at 2 mA (pending).
+     - project row saturation_margin; noise row
+   * - C9
+     - Size comments were wrong by more than 30%.
+     - Misleads the next designer
+     - Fixed in the core, the s2d, the buffer and the bias. The agc's wait for its rework
+       (pending ``agc_comments``).
+     - reading against an op at tt
+   * - C10
+     - Stage 1's pole was below the split gate's 1.5 GHz trigger, yet the phase margin was
+       73° or more.
+     - None
+     - The trigger was a stand-in for the margin. With the lighter loads stage 1's pole is
+       0.76 GHz at slow_cold (``make poles``), and the one-active region keeps 59.7° there,
+       just short of the 60° that dropping the split gate asks for, so it stays on the
+       pending list.
+     - loop bench; rows phase_margin_*
+   * - V1
+     - A uniformly slower AGC loop fails the function row.
+     - Likely misses function
+     - Not built; see C5 and C7.
+     - function row
+   * - V2
+     - A pMOS shunt driver would move the 2 mA lower corner to 4 to 7 MHz and start fully on.
+     - Likely misses lower_corner and startup
+     - Not built; see C4.
+     - rows lower_corner, startup, settling
+   * - V3
+     - `hold` rests 0.12 to 0.14 V below vdd, so the inactive region ends at 3.16 µA.
+     - Blocks inactive_top
+     - Not fixed; see C6.
+     - project row inactive_top
+   * - V4
+     - A parallel device gated from `vg` would conduct at rest and cost 12 dB.
+     - Blocks transimpedance if built that way
+     - Fixed: XM10P has its own gate line `vgp`, at vss at rest. Its drain junction is in
+       the extracted core's input capacitance.
+     - rows transimpedance and pulse_width
+   * - V5
+     - R10 within ±10% is out of reach with an rppd reference.
+     - Risk to bandwidth at slow_hot
+     - The budget is +13%/−10%, to be met by the PTAT replica current (not built).
+     - ac bench prints ``r10_rest_ohm``

@@ -29,52 +29,17 @@ follow.
      +----+-----------+----------+----------------------v----+
      | agc: peak path (attack, hold, regulation) -> vg       |
      |      mean path (integrator, boost) -> vsh             |
-     |      replica of M10 sets vg's resting overdrive       |
+     |      feeds the core's replica of M10 (rest of vg)     |
      +--------------------------------------------------------+
        senses in and out
 ```
 
 One file a block under `design/`: `tia_core.sp`, `agc.sp`, `s2d.sp`, `outbuf.sp`, `bias.sp`,
-and the top `tia.sp` that joins them with the estimated wire loads between blocks.
+and the top `tia.sp` that joins them with the estimated wire loads between blocks. The core
+also holds M10's replica on a low-passed copy of `out` (`rep`) and a parallel feedback device
+on its own gate line `vgp`, which rests at vss.
 
-## Results
-
-Every row of the specification, with its figure at the typical corner on the schematic (all
-five blocks as transistors). Status is the sign-off's verdict over every corner: met, or
-pending with the reason in `signoff/pending`.
-
-All figures come from one run: `.ci/run` on a clean clone of commit 3355377, 2026-12-22
-(`signoff run signoff/tia.toml`, verdict SIGNOFF OPEN, 208 s of wall time). The worst column
-is over the five corners, or over the 20 fixed-seed mismatch samples at tt for a mismatch row.
-
-| Row | Limit | tt | Worst (where) | Status |
-|---|---|---|---|---|
-| transimpedance | ≥ 66 dBΩ | 70.10 dBΩ | 67.57 (fast_cold) | met |
-| transimpedance_mismatch | ≥ 66 dBΩ | | 67.74 (tt sample 4) | met |
-| bandwidth | ≥ 150 MHz | 163.8 MHz | 116.5 (slow_hot) | pending |
-| bandwidth_stretch (stretch, gates nothing) | ≥ 250 MHz | 163.8 MHz | 116.5 (slow_hot) | missed |
-| phase_margin_inactive | ≥ 50° | 86.6° | 76.7 (slow_cold) | met |
-| phase_margin_one_active | ≥ 50° | 82.7° | 78.8 (slow_cold) | met |
-| phase_margin_both_active | ≥ 50° | 91.9° | 83.3 (slow_cold) | met |
-| phase_margin_inactive_mismatch | ≥ 50° | | 84.7 (tt sample 2) | met |
-| phase_margin_one_active_mismatch | ≥ 50° | | 81.2 (tt sample 15) | met |
-| phase_margin_both_active_mismatch | ≥ 50° | | 90.6 (tt sample 13) | met |
-| noise (1 to 150 MHz, input-referred) | ≤ 100 nA | 92.2 nA | 109.5 (slow_cold) | pending |
-| pulse_width | ≤ 15 % | 1.82 % | 33.0 (slow_hot) | pending |
-| pulse_width_mismatch | ≤ 15 % | | 2.30 (tt sample 4) | met |
-| buffer_clipping | ≤ 1 dB | 0.44 dB | 0.95 (slow_cold) | met |
-| settling | ≤ 300 ns | 240 ns | 240 (tt) | met |
-| power (tt only) | ≤ 14 mW | 8.69 mW | 8.69 (tt) | met |
-| function_typical (tt only) | ≤ 1 dB | 0.51 dB | 0.51 (tt) | met |
-| function | ≤ 1 dB | 0.51 dB | 2.61 (slow_hot) | pending |
-| startup | ≤ 20 µs | 0.15 µs | 0.40 (slow_hot) | met |
-| model_agreement | ≤ 1.5 dB | | | pending: the model is not built |
-| lower_corner (the project's own row) | ≤ 1 MHz | 0.94 MHz | 1.71 (fast_cold) | pending |
-
-These figures come from a run before the core was drawn, so none of them comes from an
-extracted layout, and the Verilog-A model is not built, so none comes from the model. Since
-then every row of `signoff/tia.toml` runs with the core extracted from its layout.
-
+@@RESULTS@@
 ## Layout of the core
 
 Only the core is drawn. `layout/tia_core.py` places the kit's PCells one by one and wires them
@@ -109,7 +74,9 @@ The project needs:
 - ngspice with the OSDI models of the kit, and the IHP SG13G2 kit under `$PDK_ROOT`
   (`/opt/pdk` by default).
 - KLayout, which runs the kit's PCells to draw the core.
-- python3 with numpy, scipy and pytest, make and patch (`.ci/run` installs them).
+- python3 with venv, make and patch (`.ci/run` installs them). numpy, scipy and pytest go into a
+  virtual environment under `build/venv`, which `make test`, `make typical` and `.ci/run` set up
+  and put first on the PATH, since a system Python may refuse pip installs.
 
 ## Commands
 
@@ -129,10 +96,14 @@ the layout.
 - `design/`: one SPICE subcircuit a block, with the reason for each size beside the device.
 - `layout/`: the core's layout script and the script that draws its picture.
 - `benches/`: one ngspice deck a bench (ac, loop, noise, pulse, settle, power, function,
-  startup, poles) and the Python measurements run after pulse, settle and function.
+  startup, saturation, poles, and core_loop for the drawn core) and the Python measurements
+  run after pulse, settle and function.
+- `crossings/`: the configuration of the crossings of the specification's ranges and the script
+  that tabulates them (`make crossings`, outside CI); `doc/crossings.rst` records the last run.
 - `tests/`: pytest tests of the measurements, their input cases, and the planted faults.
 - `signoff/`: the configurations `tia.toml` and `tia_core.toml`, the copies of the locked limits,
   and the pending list.
 - `doc/design_review.rst`: the project's review table, one line for each finding of the
-  design review and of the second review of the plan.
+  design review, of the second review of the plan, and of the review of the first circuit and
+  its revision.
 - `doc/design_notes.rst`: each design failure met, with its cause and fix.
