@@ -291,8 +291,9 @@ The AGC's rework
 
 A rework of the AGC was started beside the work above: a current that rises with absolute
 temperature for the replica and the amplifiers, a servo that holds `rep` on `out`, and a
-proportional attack. Its ac sweeps put M10's resting resistance within 2.06 to 2.80 kΩ over
-the five corners and met the lower corner, the inactive region's top and the drop across M10
-everywhere, but its function and pulse transients still failed (up to 28 dB of compression on
-the 2 mA level at slow_hot), so it has not landed. The AGC in this commit has the first
+proportional attack. On a scratch copy, ngspice runs of the ac deck at the five corners put
+M10's resting resistance within 2.06 to 2.80 kΩ and met the lower corner, the inactive region's
+top and the drop across M10 everywhere, but the function and pulse decks at slow_hot still
+failed (16 to 28 dB of compression on one level, `in` rising 0.41 to 0.49 V in a pulse), so it
+has not landed and none of those figures is a sign-off figure. The AGC in this commit has the first
 circuit's peak and mean paths with stand-in sources for the new replica.
