@@ -1,6 +1,10 @@
 * loop: phase margin of the core feedback loop at each AGC operating point,
 * by Tian's double injection at the break out -> fb, with the AGC held by 1 F on vg, vgp and vsh
 .include design/tia.sp
+* 10 Gohm from every node to ground (100 pA at 1 V): without it the op with the extracted core
+* fails its Newton steps at slow_cold and in some mismatch samples, and the transient op that ngspice falls back on stops
+* before the mean path's 0.05 uA integrator has settled
+.options rshunt=1e10
 .param iph=10n
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
@@ -10,10 +14,16 @@ xdut in out fb outp outn vdd 0 tia
 * the probe: voltage injection in series, current injection into the driving side
 vinj out fb dc 0 ac 0
 iinj 0 out dc 0 ac 0
-* the AGC held at its operating point: open at dc, a short to ground in the ac runs
-chold1 xdut.vg 0 1
-chold2 xdut.vsh 0 1
-chold3 xdut.vgp 0 1
+* The AGC held at its operating point: after each op, vg, vsh and vgp are tied through 1 mohm to
+* sources set to their op values, which are an ac ground. (1 F capacitors did this before; where
+* the op's Newton steps fail, ngspice falls back on a transient op, and the 1 F held vg where it
+* started, which happened at slow_cold with the reworked agc.)
+rhold1 xdut.vg nh1 1e12
+rhold2 xdut.vsh nh2 1e12
+rhold3 xdut.vgp nh3 1e12
+vhold1 nh1 0 dc 0
+vhold2 nh2 0 dc 0
+vhold3 nh3 0 dc 0
 cload1 outp 0 200f
 cload2 outn 0 200f
 .control
@@ -30,6 +40,9 @@ foreach i 1e-8 1.78e-8 3.16e-8 5.62e-8 1e-7 1.78e-7 3.16e-7 5.62e-7 1e-6 1.78e-6
   alterparam iph=$i
   reset
   op
+  let hold1 = v(xdut.vg)
+  let hold2 = v(xdut.vsh)
+  let hold3 = v(xdut.vgp)
   let vgsop = v(xdut.vg) - v(out)
   let vshop = v(xdut.vsh)
   if $vgs0 = 0
@@ -48,6 +61,13 @@ foreach i 1e-8 1.78e-8 3.16e-8 5.62e-8 1e-7 1.78e-7 3.16e-7 5.62e-7 1e-6 1.78e-6
   set rcode = "$&code"
   set vgsnow = "$&vgsop"
   set vshnow = "$&vshop"
+
+  alter vhold1 dc = $&hold1
+  alter vhold2 dc = $&hold2
+  alter vhold3 dc = $&hold3
+  alter rhold1 resistance = 1e-3
+  alter rhold2 resistance = 1e-3
+  alter rhold3 resistance = 1e-3
 
   * run 1: voltage injection
   alter vinj acmag = 1

@@ -1,5 +1,9 @@
 * pulse: 5 ns pulses of 2 mA every 100 ns for 1.3 us, from the dark operating point
 .include design/tia.sp
+* 10 Gohm from every node to ground (100 pA at 1 V): without it the op with the extracted core
+* fails its Newton steps at slow_cold and in some mismatch samples, and the transient op that ngspice falls back on stops
+* before the mean path's 0.05 uA integrator has settled
+.options rshunt=1e10
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
 * photocurrent: 10 nA dark, 2 mA pulses with 0.5 ns optical edges, 5 ns wide at half amplitude

@@ -1,5 +1,9 @@
 * saturation: smallest vds - vdsat over the current sources, tails and mirrors, at 10 nA and 2 mA
 .include design/tia.sp
+* 10 Gohm from every node to ground (100 pA at 1 V): without it the op with the extracted core
+* fails its Newton steps at slow_cold and in some mismatch samples, and the transient op that ngspice falls back on stops
+* before the mean path's 0.05 uA integrator has settled
+.options rshunt=1e10
 .param iph=10n
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
@@ -13,8 +17,9 @@ cload2 outn 0 200f
 * PSP reports vds and vdss with the pMOS signs already turned, so vds - vdss is the margin of either type.
 * Diode-connected references are left out, as are amplifier outputs and pull-ups that rest at a rail by design.
 
-* agc, as in this checkout; the agc is being reworked, so this group follows it
-set agc = ( xagc.xnp.nsg13_lv_nmos xagc.xprep.nsg13_lv_pmos xagc.xprs.nsg13_lv_pmos xagc.xnrep.nsg13_lv_nmos xagc.xpth.nsg13_lv_pmos xagc.xnt1.nsg13_lv_nmos xagc.xnt2.nsg13_lv_nmos xagc.xnt3.nsg13_lv_nmos xagc.xnt4.nsg13_lv_nmos xagc.xpmd.nsg13_lv_pmos )
+* agc: the reference and its copies, the servo's sources, the replica's source, twin and sink,
+* every tail, the threshold source and the attack's output mirror
+set agc = ( xagc.xq2.nsg13_lv_nmos xagc.xnp.nsg13_lv_nmos xagc.xntf.nsg13_lv_nmos xagc.xnrep.nsg13_lv_nmos xagc.xnts.nsg13_lv_nmos xagc.xnta.nsg13_lv_nmos xagc.xntv.nsg13_lv_nmos xagc.xnt3.nsg13_lv_nmos xagc.xnt2.nsg13_lv_nmos xagc.xnt4.nsg13_lv_nmos xagc.xntr2.nsg13_lv_nmos xagc.xm13.nsg13_lv_nmos xagc.xqp1.nsg13_lv_pmos xagc.xpt.nsg13_lv_pmos xagc.xpf1.nsg13_lv_pmos xagc.xpx.nsg13_lv_pmos xagc.xpxf.nsg13_lv_pmos xagc.xpy.nsg13_lv_pmos xagc.xpyf.nsg13_lv_pmos xagc.xprep.nsg13_lv_pmos xagc.xprs.nsg13_lv_pmos xagc.xptr.nsg13_lv_pmos xagc.xpth.nsg13_lv_pmos xagc.xpmb.nsg13_lv_pmos )
 
 * s2d, outbuf, bias
 set s2d = ( xs2d.xmt.nsg13_lv_nmos xs2d.xmm.nsg13_lv_nmos xs2d.xmq.nsg13_lv_pmos )

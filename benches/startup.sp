@@ -1,6 +1,11 @@
 * startup: supply ramps from 0 V in 1 us and in 100 us; time from the ramp's end until the
-* three bias currents and the core output stay within 2% of their final values
+* three bias currents, the agc's own reference current (rising with absolute temperature) and the
+* core output stay within 2% of their final values
 .include design/tia.sp
+* 10 Gohm from every node to ground (100 pA at 1 V): without it the op with the extracted core
+* fails its Newton steps at slow_cold and in some mismatch samples, and the transient op that ngspice falls back on stops
+* before the mean path's 0.05 uA integrator has settled
+.options rshunt=1e10
 .param tramp=1u
 vsup vsup 0 pwl(0 0 {tramp} {vdd})
 rsup vsup vdd 1
@@ -12,6 +17,7 @@ cload1 outp 0 200f
 cload2 outn 0 200f
 .save v(out)
 .save @n.xdut.xbias.xmo1.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo2.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo3.nsg13_lv_pmos[ids]
+.save @n.xdut.xagc.xqp1.nsg13_lv_pmos[ids]
 .control
 set worst = 0
 foreach ramp 1e-6 100e-6
@@ -22,13 +28,14 @@ foreach ramp 1e-6 100e-6
   set tstopv = "$&tstop"
   set tfinv = "$&tfin"
   tran 1n $tstopv 0 20n uic
-  * the last time each quantity (1 to 3: bias currents to agc, s2d, outbuf; 4: core output) lies outside 2% of its mean over the run's last 2 us
+  * the last time each quantity (1 to 3: bias currents to agc, s2d, outbuf; 4: core output; 5: the agc's reference current) lies outside 2% of its mean over the run's last 2 us
   let late = 0
   let x1 = @n.xdut.xbias.xmo1.nsg13_lv_pmos[ids]
   let x2 = @n.xdut.xbias.xmo2.nsg13_lv_pmos[ids]
   let x3 = @n.xdut.xbias.xmo3.nsg13_lv_pmos[ids]
   let x4 = v(out)
-  foreach k 1 2 3 4
+  let x5 = @n.xdut.xagc.xqp1.nsg13_lv_pmos[ids]
+  foreach k 1 2 3 4 5
     let x = x$k
     meas tran xfin avg x from=$tfinv to=$tstopv
     let outside = abs(x / xfin - 1) gt 0.02

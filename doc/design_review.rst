@@ -118,11 +118,10 @@ Review of the first circuit and of its revision
 
 The first circuit was reviewed from its netlists, operating points and failing waveforms, and
 the revision of the plan that followed was read once more by a reviewer who had no part in it.
-Each finding has a line here. Figures come from ``.ci/run`` on a clean clone of commit a5b5765
-(the core extracted from its layout, the other blocks as schematics) unless another run is
-named. Only part of the revision is built: the core, the s2d, the output buffer and the bias
-are reworked and the core is drawn, while the AGC still has the first circuit's peak and mean
-paths with stand-in sources for the new replica. Each open item is on the pending list.
+Each finding has a line here. Figures come from ``signoff run signoff/tia.toml`` on the
+working tree of the commit that landed the AGC's rework (the core extracted from its layout,
+the other blocks as schematics; the same figures as its ``.ci/run``) unless another run is
+named. Each open item is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -137,89 +136,97 @@ paths with stand-in sources for the new replica. Each open item is on the pendin
      - M10's resting resistance followed temperature and supply (2.31 to 3.71 kΩ), and
        the bandwidth fell to 116.5 MHz at slow_hot.
      - Blocks bandwidth
-     - Partly fixed. The stage loads are now a third of their inverters (A0 near 13 at tt),
-       so the bandwidth row is met at every corner, worst 154.8 MHz at slow_cold. The
-       replica is still fed from the bias mirror, so the resting resistance spreads from
-       1.76 kΩ (fast_hot) to 5.93 kΩ (slow_cold) against 2.65 kΩ at tt. The current that
-       rises with absolute temperature is not built (pending ``ptat_replica``).
+     - Fixed, short of the budget at the fast corners. A servo holds one finger of M10 at
+       the resistance of an rppd, with a test current mostly rising with absolute
+       temperature, and gives the replica its current. R10 at rest is 2.36 kΩ at tt,
+       2.64 to 2.66 kΩ at the slow corners (+12.7%) and 2.06 to 2.09 kΩ at the fast ones
+       (−12.5%), against +13%/−10%; the process spread of the rppd and of M10 itself is
+       what is left (pending ``ptat_replica``, with the attempts). Bandwidth is met at every
+       corner, worst 234.8 MHz at slow_hot, above the 190 MHz budget.
      - ac bench prints ``r10_rest_ohm``; rows bandwidth and transimpedance
    * - C2
      - The replica's source was `out` itself, so `vg` fell whenever `out` fell.
      - Likely misses pulse_width and noise
      - Fixed. The replica is in the core, one 6 µm finger drawn between M10's four, on
-       `rep`, which a 50 kΩ rppd and 8 pF low-pass from `out`. A twin mirror takes the
-       replica's current back out of `rep`, so the resistor carries no DC (`rep` sits
-       2 mV below `out` at tt).
-     - core layout (LVS); noise row, met at every corner (worst 92.5 nA at fast_hot)
+       `rep`, which a 50 kΩ rppd and 8 pF low-pass from `out`. A twin sink and a servo in
+       the agc hold `rep` on `out`, so the resistor carries no DC.
+     - core layout (LVS); noise row, met at every corner (worst 85.4 nA at slow_hot)
    * - C3
      - M10 saturated in a 2 mA pulse at slow_hot and the trailing edge was 33% late.
      - Blocks pulse_width
-     - Partly fixed. XM10P (40/1 µm) is in the core on its own gate line `vgp`, which
-       rests at vss. The agc drives `vgp` from its 40 mV comparator for now, so `in`
-       still rises 0.98 V at slow_hot and pulse_width misses at fast_cold and slow_hot
-       (pending).
+     - Fixed for pulse width, not for `in`'s rise. XM10P (40/1 µm) is driven by a
+       comparator of `in` against its own low-pass; pulse width is met at every corner
+       (worst 4.9% at fast_cold). `in` still rises 0.28 V at slow_hot, against 0.2 V,
+       because the comparator trips about 0.5 ns into the pulse (pending, with an attempt).
      - pulse bench prints ``in_excursion_v``; rows pulse_width and input_excursion
    * - C4
      - M11's gate stopped at 0.43 V at slow_cold, so the core saturated at 2 mA.
      - Blocks the 2 mA end of the range
-     - Not fixed: the pMOS driver of the divider is not built (pending ``shunt_driver``).
-       The largest drop across M10 is 352 mV at slow_cold.
+     - Fixed. A pMOS drives the divider from `int`, which starts at vdd, so the driver
+       starts off. The largest drop across M10 is 94.7 mV (slow_hot).
      - project row agc_drop
    * - C5
      - The attack fired on a 10 nA to 20 µA step and overshot by 95 mV at slow_hot.
      - Blocks function at hot corners
-     - Not fixed: the proportional attack is not built (pending ``proportional_attack``).
-       Function is 3.16 dB at slow_hot and 1.51 dB at tt.
+     - The attack is built in proportion to the excess above 100 mV, and the run at ±50% of
+       its gain is recorded (1.65 and 1.73 dB at slow_hot against 1.67 dB, design notes).
+       The function row is still open, now on the 20 µA segment, where the peak loop,
+       slowed for the lower corner, has not finished compressing (pending, with the
+       attempts in the design notes).
      - rows function and function_typical
    * - C6
      - Regions were classified by the rise of `vg`, which follows `out`.
      - Misjudges the inactive rows
-     - The classifier is fixed: ac, loop and noise now classify by `vg` − `out` and by
-       `vsh`. The onset is not yet sharp: the inactive region ends at 3.16 µA at tt and at
-       1.0 µA at fast_hot (pending).
+     - Fixed. ac, loop and noise classify by `vg` − `out` and by `vsh`; `hold` rests 45 mV
+       below vdd and the regulation pair is wide, so the inactive region reaches 5.62 µA at
+       every corner (10 µA at fast_cold).
      - project row inactive_top
    * - C7
      - The lower corner reached 1.71 MHz at fast_cold.
      - Blocks the sub-MHz high-pass
-     - Not fixed: the AGC amplifiers are not biased from a temperature-tracking current
-       (pending ``agc_ptat_bias``). The lower corner is 6.85 MHz at fast_hot.
+     - Fixed. Every AGC tail is a copy of the PTAT reference, the hold capacitor is 3.5 pF
+       and the s2d's corner is about 250 kHz; the lower corner is at most 0.95 MHz
+       (fast_cold).
      - project row lower_corner
    * - C8
      - The s2d's split tails were in triode and the largest noise source at slow_cold.
      - Blocks noise
-     - Fixed in s2d, outbuf and bias: one common tail with split degeneration, every
-       device of those blocks with at least 100 mV of margin. The agc's own sources still
-       leave saturation at 2 mA (pending).
+     - Fixed in s2d, outbuf and bias. In the agc, the tails of the parallel-device
+       comparator and of the shunt release sit under pairs whose gates are at `in` and
+       leave saturation at slow_hot, and the replica's source leaves it at 2 mA (pending,
+       with an attempt).
      - project row saturation_margin; noise row
    * - C9
      - Size comments were wrong by more than 30%.
      - Misleads the next designer
-     - Fixed in the core, the s2d, the buffer and the bias. The agc's wait for its rework
-       (pending ``agc_comments``).
+     - Fixed. Every device of the agc has a comment, written against ops at tt (10 nA and
+       2 mA) of the landed netlist; the other blocks were fixed before.
      - reading against an op at tt
    * - C10
      - Stage 1's pole was below the split gate's 1.5 GHz trigger, yet the phase margin was
        73° or more.
      - None
-     - The trigger was a stand-in for the margin. With the lighter loads stage 1's pole is
-       0.76 GHz at slow_cold (``make poles``), and the one-active region keeps 59.7° there,
-       just short of the 60° that dropping the split gate asks for, so it stays on the
-       pending list.
+     - The trigger was a stand-in for the margin. The one-active region keeps 57.8° at
+       slow_cold, short of the 60° that dropping the split gate asks for, so it stays on
+       the pending list.
      - loop bench; rows phase_margin_*
    * - V1
      - A uniformly slower AGC loop fails the function row.
      - Likely misses function
-     - Not built; see C5 and C7.
+     - Confirmed: the hold capacitor at 1.75 times meets the lower corner and leaves the
+       20 µA segment short of compression at tt and fast_cold (see C5).
      - function row
    * - V2
      - A pMOS shunt driver would move the 2 mA lower corner to 4 to 7 MHz and start fully on.
      - Likely misses lower_corner and startup
-     - Not built; see C4.
+     - Answered: the mean amplifier's tail is about 0.05 µA, so the 2 mA point's lower
+       corner is under 1 MHz, and `int` starts at vdd (driver off). That tail's slow slew
+       makes the boost carry large steps (design notes).
      - rows lower_corner, startup, settling
    * - V3
      - `hold` rests 0.12 to 0.14 V below vdd, so the inactive region ends at 3.16 µA.
      - Blocks inactive_top
-     - Not fixed; see C6.
+     - Fixed; see C6.
      - project row inactive_top
    * - V4
      - A parallel device gated from `vg` would conduct at rest and cost 12 dB.
@@ -230,5 +237,5 @@ paths with stand-in sources for the new replica. Each open item is on the pendin
    * - V5
      - R10 within ±10% is out of reach with an rppd reference.
      - Risk to bandwidth at slow_hot
-     - The budget is +13%/−10%, to be met by the PTAT replica current (not built).
+     - Confirmed: the servo to an rppd gives +12.7%/−12.5% (see C1); bandwidth is met.
      - ac bench prints ``r10_rest_ohm``

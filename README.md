@@ -86,10 +86,12 @@ The drawn core alone (`signoff run signoff/tia_core.toml` in the same CI run, SI
 zero DRC errors, an LVS match, and a core-loop phase margin of at least 71.6° (fast_cold)
 against its limit of 50°.
 
-The AGC in this commit keeps the first circuit's peak and mean paths, with stand-in sources for
-the replica that moved into the core. Its rework (a current that rises with absolute
-temperature, a pMOS shunt driver and a proportional attack) is what the pending rows wait on.
-The crossings of the specification's ranges are recorded in `doc/crossings.rst`.
+The AGC is reworked: a current that rises with absolute temperature biases its amplifiers, a
+servo holds one finger of M10 at the resistance of an rppd and gives the core's replica its
+current, the attack acts in proportion to the excess of the drop above its threshold, a pMOS
+drives the shunt's divider, and a comparator on `in` drives the parallel feedback device.
+`doc/design_notes.rst` says what each attempt on the rows still open gave. The crossings of
+the specification's ranges are recorded in `doc/crossings.rst`.
 
 ## Layout of the core
 
