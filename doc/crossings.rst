@@ -13,6 +13,12 @@ that target on commit a5b5765, 2026-12-22 (``signoff sim crossings/crossings.tom
 pulse startup saturation`` over the ten crossings). A figure marked (miss) is outside its
 limit. The stretch row is left out.
 
+The AGC was reworked after this run (commit 3da97c6): a current rising with absolute
+temperature for its tails, a servo of M10's resting resistance to an rppd, a pMOS shunt driver
+and a new attack. The crossings have not been run since, so the table below is the first
+circuit's AGC with the new core, and the item ``crossings`` stays on the pending list until
+they run again.
+
 Crossings
 ---------
 

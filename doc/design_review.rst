@@ -118,9 +118,8 @@ Review of the first circuit and of its revision
 
 The first circuit was reviewed from its netlists, operating points and failing waveforms, and
 the revision of the plan that followed was read once more by a reviewer who had no part in it.
-Each finding has a line here. Figures come from ``signoff run signoff/tia.toml`` on the
-working tree of the commit that landed the AGC's rework (the core extracted from its layout,
-the other blocks as schematics; the same figures as its ``.ci/run``) unless another run is
+Each finding has a line here. Figures come from ``.ci/run`` on a clean clone of commit 8dc3664
+(the core extracted from its layout, the other blocks as schematics) unless another run is
 named. Each open item is on the pending list.
 
 .. list-table::

@@ -41,50 +41,47 @@ on its own gate line `vgp`, which rests at vss.
 
 ## Results
 
-Every row of the specification and of the project, with its figure at the typical corner on
-the schematic (all five blocks as transistors) and with the core extracted from its layout
-(the other blocks as schematics), and the worst figure with the core extracted over the five
-corners, or over the 20 fixed-seed mismatch samples at tt for a mismatch row. Status is the
-sign-off's verdict: met at every corner, or pending with the reason in `signoff/pending`.
+Every row of the specification and of the project, with its worst figure over the five corners
+with the core extracted from its layout (the other blocks as schematics), or over the 20
+fixed-seed mismatch samples at tt for a mismatch row. Status is the sign-off's verdict: met at
+every corner, or pending with the reason in `signoff/pending`.
 
-The extracted columns come from `.ci/run` on a clean clone of commit a5b5765, 2026-12-22
-(`signoff run signoff/tia.toml`, verdict SIGNOFF OPEN; the whole `.ci/run` took 2383 s of
-wall time while other simulations shared the machine). The schematic column comes from
-`signoff sim signoff/tia.toml ac loop noise pulse settle power function startup saturation
---corner tt --schematic --samples 0` on the same commit. No figure comes from the Verilog-A
-model, which is not built.
+The figures come from `.ci/run` on a clean clone of commit 8dc3664, 2026-12-23
+(`signoff run signoff/tia.toml`; the whole `.ci/run` took 2793 s of wall time). The
+schematic-only and typical-corner columns of the earlier table were not rerun on this commit.
+No figure comes from the Verilog-A model, which is not built. The stretch goal for the
+bandwidth (250 MHz) is missed at slow_hot (234.8 MHz).
 
-| Row | Limit | tt, schematic | tt, core extracted | Worst, core extracted (where) | Status |
-|---|---|---|---|---|---|
-| transimpedance | ≥ 66 dBOhm | 72 | 72 | 67.6 (fast_hot) | met |
-| transimpedance_mismatch | ≥ 66 dBOhm |  |  | 70.9 (tt sample 2) | met |
-| bandwidth | ≥ 150 MHz | 280 | 275 | 155 (slow_cold) | met |
-| bandwidth_stretch | ≥ 250 MHz | 280 | 275 | 155 (slow_cold) | stretch, missed |
-| phase_margin_inactive | ≥ 50 deg | 78.6 | 79.1 | 72.4 (slow_cold) | met |
-| phase_margin_one_active | ≥ 50 deg | 69.7 | 69.9 | 59.7 (slow_cold) | met |
-| phase_margin_both_active | ≥ 50 deg | 74.3 | 75.2 | 66.7 (fast_hot) | met |
-| phase_margin_inactive_mismatch | ≥ 50 deg |  |  | 77.6 (tt sample 2) | met |
-| phase_margin_one_active_mismatch | ≥ 50 deg |  |  | 68.9 (tt sample 11) | met |
-| phase_margin_both_active_mismatch | ≥ 50 deg |  |  | 71 (tt sample 20) | met |
-| noise | ≤ 100 nA | 64.8 | 65.1 | 92.5 (fast_hot) | met |
-| pulse_width | ≤ 15 % | 6.09 | 6.09 | 27.2 (fast_cold) | pending |
-| pulse_width_mismatch | ≤ 15 % |  |  | 6.54 (tt sample 7) | met |
-| buffer_clipping | ≤ 1 dB | 0.5 | 0.5 | 0.741 (slow_cold) | met |
-| settling | ≤ 300 ns | 40 | 40 | 40 (tt) | met |
-| power | ≤ 14 mW | 9.79 | 9.79 | 9.79 (tt) | met |
-| function_typical | ≤ 1 dB | 1.51 | 1.51 | 1.51 (tt) | pending |
-| function | ≤ 1 dB | 1.51 | 1.51 | 3.16 (slow_hot) | pending |
-| startup | ≤ 20 us | 0.00279 | 0.0029 | 0.0816 (slow_cold) | met |
-| model_agreement | ≤ 1.5 dB |  |  |  | pending |
-| lower_corner (project) | ≤ 1 MHz | 0.789 | 0.793 | 6.85 (fast_hot) | pending |
-| agc_drop (project) | ≤ 150 mV | 103 | 99.5 | 352 (slow_cold) | pending |
-| inactive_top (project) | ≥ 5 uA | 3.16 | 3.16 | 1 (fast_hot) | pending |
-| input_excursion (project) | ≤ 0.2 V | 0.207 | 0.207 | 0.981 (slow_hot) | pending |
-| saturation_margin (project) | ≥ 50 mV | -300 | -300 | -328 (slow_hot) | pending |
+| Row | Limit | Worst, core extracted (where) | Status |
+|---|---|---|---|
+| transimpedance | ≥ 66 dBOhm | 69.1 dBOhm (fast_hot) | met |
+| transimpedance_mismatch | ≥ 66 dBOhm | 69.9 dBOhm (tt sample 12) | met |
+| bandwidth | ≥ 150 MHz | 235 MHz (slow_hot) | met |
+| phase_margin_inactive | ≥ 50 deg | 63.6 deg (slow_cold) | met |
+| phase_margin_one_active | ≥ 50 deg | 57.8 deg (slow_cold) | met |
+| phase_margin_both_active | ≥ 50 deg | 71.7 deg (fast_cold) | met |
+| phase_margin_inactive_mismatch | ≥ 50 deg | 74.3 deg (tt sample 2) | met |
+| phase_margin_one_active_mismatch | ≥ 50 deg | 66 deg (tt sample 2) | met |
+| phase_margin_both_active_mismatch | ≥ 50 deg | 70.9 deg (tt sample 19) | met |
+| noise | ≤ 100 nA | 85.4 nA (slow_hot) | met |
+| pulse_width | ≤ 15 % | 4.88 % (fast_cold) | met |
+| pulse_width_mismatch | ≤ 15 % | 1.19 % (tt sample 12) | met |
+| buffer_clipping | ≤ 1 dB | 0.564 dB (fast_hot) | met |
+| settling | ≤ 300 ns | 1100 ns (fast_hot) | pending |
+| power | ≤ 14 mW | 10.5 mW (tt) | met |
+| function_typical | ≤ 1 dB | 1.34 dB (tt) | pending |
+| function | ≤ 1 dB | 1.99 dB (fast_cold) | pending |
+| startup | ≤ 20 us | 0.202 us (slow_cold) | met |
+| model_agreement |  | there is no [[bench]] named model yet | pending |
+| lower_corner | ≤ 1 MHz | 0.952 MHz (fast_cold) | met |
+| agc_drop | ≤ 150 mV | 94.7 mV (slow_hot) | met |
+| inactive_top | ≥ 5 uA | 5.62 uA (tt) | met |
+| input_excursion | ≤ 0.2 V | 0.281 V (slow_hot) | pending |
+| saturation_margin | ≥ 50 mV | -103 mV (slow_hot) | pending |
 
 The drawn core alone (`signoff run signoff/tia_core.toml` in the same CI run, SIGNOFF PASS) has
-zero DRC errors, an LVS match, and a core-loop phase margin of at least 71.6° (fast_cold)
-against its limit of 50°.
+zero DRC errors, an LVS match, and a core-loop phase margin of at least 71.6° against its
+limit of 50°.
 
 The AGC is reworked: a current that rises with absolute temperature biases its amplifiers, a
 servo holds one finger of M10 at the resistance of an rppd and gives the core's replica its
