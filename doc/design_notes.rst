@@ -348,7 +348,7 @@ a drop of 392 mV at tt); the same with the boost free (1.3, 1.1, 7.0 and 3.4 dB)
 boost's low-pass tripled with its threshold at 183 mV (4.4 to 6.7 dB); and the boost gated by a
 pMOS whose gate is `vsh` (5.0 to 13.3 dB). None of those landed. What landed is the weak release and boost of the next section, found
 on the settle bench: with them the 2 mA segment reads 0.52 to 1.42 dB over the corners and the
-20 µA segment 0.57 to 1.99 dB (``.ci/run`` on a clean clone of commit 8dc3664), so the
+20 µA segment 0.59 to 1.99 dB (``.ci/run`` on a clean clone of commit 8dc3664), so the
 row is still open on both segments. The 20 µA segment's gain is high by up to 2 dB at
 fast_cold because the peak loop, slowed by the 3.5 pF hold capacitor for the lower corner, has
 not finished compressing half a segment after the step. The run with the attack's gain at
