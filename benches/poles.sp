@@ -2,7 +2,7 @@
 .include design/tia.sp
 * 10 Gohm from every node to ground (100 pA at 1 V): without it the op with the extracted core
 * fails its Newton steps at slow_cold and in some mismatch samples, and the transient op that ngspice falls back on stops
-* before the mean path's 0.05 uA integrator has settled
+* before the mean path's 0.07 uA integrator has settled
 .options rshunt=1e10
 vsup vsup 0 {vdd}
 rsup vsup vdd 1

@@ -50,7 +50,8 @@ XNREP rep rs vss vss sg13_lv_nmos w=2.14u l=2u        ; 7 percent wider than XNR
 XPTR rep tr vdd vdd sg13_lv_pmos w=12u l=4u           ; servo's output into rep, 0.9 uA at rest
 XCVG vg vdd cap_cmim w=36.5u l=36.5u                  ; 2 pF holds vg against M10's gate capacitance; to vdd so vg starts high
 
-* rep servo: holds rep on out within 2 mV, so the low-pass resistor in the core carries no DC
+* rep servo: holds rep on out within 2 mV at rest, so the low-pass resistor in the core carries no DC;
+* it can only source, so once M15 drives the replica (2 mA at tt) rep sits about 0.1 V above out
 XNTS ts nt vss vss sg13_lv_nmos w=2u l=1u             ; 0.9 uA tail
 XMSA tr out ts vss sg13_lv_nmos w=8u l=8u             ; long pair, small offset
 XMSB sd rep ts vss sg13_lv_nmos w=8u l=8u             ; matches XMSA
@@ -83,7 +84,7 @@ XM13 hold att vss vss sg13_lv_nmos w=2u l=2u          ; 1:1 copy pulls hold down
 * parallel feedback gate: fires on a fast rise of in above its own low-passed level
 XRIL in il vss rppd w=0.5u l=388u                     ; about 200 kohm
 XCIL il vss cap_cmim w=18u l=18u                      ; 0.5 pF: il follows in with about 0.1 us
-XNTV tv nt vss vss sg13_lv_nmos w=100u l=1u           ; 180 uA tail for speed; in triode at slow_hot (saturation_margin)
+XNTV tv nt vss vss sg13_lv_nmos w=100u l=1u           ; 180 uA tail for speed; 37 mV margin at tt, in triode at slow_hot (saturation_margin)
 XM20A cv in tv vss sg13_lv_nmos w=8u l=0.5u           ; in side, small to keep in's capacitance down
 XM20B cvb il tv vss sg13_lv_nmos w=24u l=0.5u         ; three times wider: an offset of a few tens of mV keeps the detector quiet at rest
 XPV1 cvb cvb vdd vdd sg13_lv_pmos w=4u l=0.5u         ; mirror load
@@ -111,7 +112,7 @@ XM15A m15 hold vdd vdd sg13_lv_pmos w=10u l=0.5u      ; two in series act as 10/
 XM15B vg hold m15 vdd sg13_lv_pmos w=10u l=0.5u       ; upper half
 
 * mean path
-XNT2 tail2 nt vss vss sg13_lv_nmos w=0.35u l=6u       ; about 0.05 uA tail: the driver's gain of about 5 makes this slow pair set the loop below 1 MHz
+XNT2 tail2 nt vss vss sg13_lv_nmos w=0.35u l=6u       ; about 0.07 uA tail: the driver's gain of about 5 makes this slow pair set the loop below 1 MHz
 XM16A int in tail2 vss sg13_lv_nmos w=16u l=4u        ; pulls int down while the drop exceeds 77 mV
 XM16B mpb outs2 tail2 vss sg13_lv_nmos w=16u l=4u     ; reference side at out plus 77 mV
 XPMC mpb mpb vdd vdd sg13_lv_pmos w=2u l=2u           ; mirror load
@@ -140,7 +141,7 @@ XPMB mb qp vdd vdd sg13_lv_pmos w=50u l=2u ng=5       ; 9.7 uA holds mb one Vgs 
 XNMB mb mb vss vss sg13_lv_nmos w=16u l=0.5u          ; mb 0.24 V above vss, so XMB's gate-source is negative at rest
 
 * shunt release: lifts int while in falls below out plus the pair's offset
-XNTR2 tr2 nt vss vss sg13_lv_nmos w=40u l=1u          ; 53 uA tail; in triode at slow_hot (saturation_margin)
+XNTR2 tr2 nt vss vss sg13_lv_nmos w=40u l=1u          ; 53 uA tail; 48 mV margin at tt, in triode at slow_hot (saturation_margin)
 XRA ra out tr2 vss sg13_lv_nmos w=2u l=0.5u           ; out side
 XRB rb in tr2 vss sg13_lv_nmos w=8u l=0.5u            ; in side, four times wider: the offset
 XRAD ra ra vdd vdd sg13_lv_pmos w=2u l=0.5u           ; diode

@@ -18,7 +18,7 @@ XMs gd gd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1      ; 100 uA/um, same lengt
 
 * high-pass input and decoupled reference gate
 XCin in ga cap_cmim w=73u l=73u                          ; 8 pF, so the pair's gate capacitance costs little gain
-XRbiasa ga gs vss rppd w=0.5u l=154u                     ; 78k with XCin: about 250 kHz at tt, leaves the AGC loops room under the 1 MHz lower corner
+XRbiasa ga gs vss rppd w=0.5u l=154u                     ; 78k with XCin: 310 kHz at tt, 250 to 390 kHz over corners; leaves the AGC loops room under 1 MHz
 XRbiasb gb gs vss rppd w=0.5u l=154u                     ; matches XRbiasa so both gates settle alike
 XCdec gb vss cap_cmim w=73u l=73u                        ; same corner as the input side
 Cwga ga vss 2f

@@ -311,12 +311,12 @@ brought, and what was changed here:
 - Parallel device. `vgp` is driven by a comparator of `in` against its own 0.1 µs low-pass,
   so XM10P turns on at the leading edge of a large pulse.
 - Mean path. A pMOS drives the R1/R2 divider (within 0.1 V of vdd), its gate `int` on 10 pF to
-  vdd, so it starts off. The linear amplifier has a tail of about 0.05 µA, because the driver's
+  vdd, so it starts off. The linear amplifier has a tail of about 0.1 µA, because the driver's
   gain of about five sets the loop; a boost pulls `int` down while the low-passed drop exceeds
   136 mV, and a release lifts it while `in` falls below `out`.
 
-Changed here: the hold capacitor from 2 to 3.5 pF and the mean tail from 0.07 to 0.05 µA,
-and the s2d's bias resistors doubled (corner about 250 kHz), which together bring the lower
+Changed here: the hold capacitor from 2 to 3.5 pF and the mean tail from about 0.1 to 0.07 µA (op at tt),
+and the s2d's bias resistors doubled (corner 310 kHz at tt, 250 to 390 kHz over the corners, ac bench at 10 nA in the CI run of 8dc3664), which together bring the lower
 corner under 1 MHz at the fast corners (it was 1.39 MHz at fast_cold); the mixed test current;
 the boost device from 8 to 3 µm and the release device from 16 to 1 µm (below); the wire
 estimates; and a comment on every device.
@@ -336,7 +336,7 @@ fires on each tone peak (XM10P then clips the tone), or, with it blocked, the bo
 release take turns: the boost pulls `int` down fast, the driver's gain of five lifts `vsh` by
 0.5 V within 30 ns, M11 sinks more than the light brings, `in` falls to 0.05 V, the release
 lifts `int`, and the cycle repeats at about 17 MHz. The linear amplifier alone cannot hold the
-loop, since its 0.05 µA tail slews `int` at about 4 mV/µs.
+loop, since its 0.07 µA tail slews `int` at about 7 mV/µs.
 
 Attempts, each a function deck at tt, slow_cold, fast_cold and slow_hot on the schematic core
 (worst of the three segments): the parallel device blocked once `int` falls below the shunt's
@@ -351,9 +351,11 @@ on the settle bench: with them the 2 mA segment reads 0.52 to 1.42 dB over the c
 20 µA segment 0.59 to 1.99 dB (``.ci/run`` on a clean clone of commit 8dc3664), so the
 row is still open on both segments. The 20 µA segment's gain is high by up to 2 dB at
 fast_cold because the peak loop, slowed by the 3.5 pF hold capacitor for the lower corner, has
-not finished compressing half a segment after the step. The run with the attack's gain at
-±50% (the attack mirror XM13 at 1 and 3 µm) gives 1.65 and 1.73 dB at slow_hot against 1.67 dB
-at its design value, so the attack's gain is not what sets the row. What would fix it, by this
+not finished compressing half a segment after the step. The runs with the attack's gain at
+±50% (the attack mirror XM13 at 1 and 3 µm), function deck at slow_hot on the schematic core:
+on the landed netlist 1.00 and 0.93 dB against 0.97 dB at the design value; on the netlist
+before the boost and release were weakened, 1.65 and 1.73 dB against 1.67 dB. The attack's
+gain is not what sets the row. What would fix it, by this
 analysis: a mean loop whose large-signal speed does not hang on a bang-bang boost, which needs
 a transconductor with a wide linear range at a small gm, or a driver of lower gain with the
 headroom to reach the shunt's level at slow_cold.
@@ -376,10 +378,10 @@ Operating points at slow_cold with the extracted core
 
 With the reworked agc and the core extracted, the op's Newton steps failed at some sweep
 points at slow_cold, and ngspice fell back on a transient op. That stops before the mean
-path's integrator (0.05 µA into 10 pF) settles, so the loop bench's first point landed with
+path's integrator (0.07 µA into 10 pF) settles, so the loop bench's first point landed with
 `vsh` at 0.32 V and the regions came out wrong; with the loop bench's 1 F hold capacitors it
 also kept `vg` where it started. Two bench changes: every bench of the front end sets
-``rshunt`` to 10 GΩ (100 pA at 1 V, against the smallest bias current of 50 nA), with which
+``rshunt`` to 10 GΩ (100 pA at 1 V, against the smallest bias current of 70 nA), with which
 the op converges by Newton (100 GΩ was enough at slow_cold but not for the pulse bench's op in
 mismatch sample 11 at tt); and the loop bench holds `vg`, `vsh` and `vgp` through 1 mΩ to
 sources set to their op values instead of 1 F.
@@ -398,7 +400,9 @@ Saturation of the agc's tails
 
 The parallel-device comparator's tail (XNTV) and the shunt release's tail (XNTR2) sit under
 pairs whose gates are at `in`, about 0.57 V at slow_hot, and leave saturation there by 35 to 45
-mV. Widening both pairs four times gave them 113 to 189 mV of margin at tt (not run at
+mV (op of the landed netlist at slow_hot on the schematic core: XNTV −45 mV at 10 nA, XNTR2 −44
+mV at 2 mA; XPREP −90 mV and XPRS −105 mV at 2 mA, and XPREP only 50 mV at rest). Widening both
+pairs four times gave them 113 to 189 mV of margin at tt (not run at
 slow_hot), but it loads `in` (bandwidth 237 to 187 MHz at slow_hot) and broke the function
 deck, so it was not kept. The replica's source
 XPREP and its twin leave saturation at 2 mA, where M15 lifts `vg` to within 0.08 V of vdd. The

@@ -148,7 +148,9 @@ named. Each open item is on the pending list.
      - Likely misses pulse_width and noise
      - Fixed. The replica is in the core, one 6 µm finger drawn between M10's four, on
        `rep`, which a 50 kΩ rppd and 8 pF low-pass from `out`. A twin sink and a servo in
-       the agc hold `rep` on `out`, so the resistor carries no DC.
+       the agc hold `rep` on `out` at rest (within 2 mV), so the resistor carries no DC
+       there; the servo only sources, so at 2 mA, where M15 drives the replica, `rep` sits
+       0.1 V above `out` (op at tt).
      - core layout (LVS); noise row, met at every corner (worst 85.4 nA at slow_hot)
    * - C3
      - M10 saturated in a 2 mA pulse at slow_hot and the trailing edge was 33% late.
@@ -168,7 +170,8 @@ named. Each open item is on the pending list.
      - The attack fired on a 10 nA to 20 µA step and overshot by 95 mV at slow_hot.
      - Blocks function at hot corners
      - The attack is built in proportion to the excess above 100 mV, and the run at ±50% of
-       its gain is recorded (1.65 and 1.73 dB at slow_hot against 1.67 dB, design notes).
+       its gain is recorded (1.00 and 0.93 dB at slow_hot against 0.97 dB, function deck
+       on the schematic core, design notes).
        The function row is still open, now on the 20 µA segment, where the peak loop,
        slowed for the lower corner, has not finished compressing (pending, with the
        attempts in the design notes).
@@ -184,7 +187,7 @@ named. Each open item is on the pending list.
      - The lower corner reached 1.71 MHz at fast_cold.
      - Blocks the sub-MHz high-pass
      - Fixed. Every AGC tail is a copy of the PTAT reference, the hold capacitor is 3.5 pF
-       and the s2d's corner is about 250 kHz; the lower corner is at most 0.95 MHz
+       and the s2d's corner is 250 to 390 kHz; the lower corner is at most 0.95 MHz
        (fast_cold).
      - project row lower_corner
    * - C8
@@ -218,7 +221,7 @@ named. Each open item is on the pending list.
    * - V2
      - A pMOS shunt driver would move the 2 mA lower corner to 4 to 7 MHz and start fully on.
      - Likely misses lower_corner and startup
-     - Answered: the mean amplifier's tail is about 0.05 µA, so the 2 mA point's lower
+     - Answered: the mean amplifier's tail is about 0.07 µA, so the 2 mA point's lower
        corner is under 1 MHz, and `int` starts at vdd (driver off). That tail's slow slew
        makes the boost carry large steps (design notes).
      - rows lower_corner, startup, settling
