@@ -18,8 +18,8 @@ cload2 outn 0 200f
 * Diode-connected references are left out, as are amplifier outputs and pull-ups that rest at a rail by design.
 
 * agc: the reference and its copies, the servo's sources, the replica's source, twin and sink,
-* every tail, the threshold source and the attack's output mirror
-set agc = ( xagc.xq2.nsg13_lv_nmos xagc.xnp.nsg13_lv_nmos xagc.xntf.nsg13_lv_nmos xagc.xnrep.nsg13_lv_nmos xagc.xnts.nsg13_lv_nmos xagc.xnta.nsg13_lv_nmos xagc.xntv.nsg13_lv_nmos xagc.xnt3.nsg13_lv_nmos xagc.xnt2.nsg13_lv_nmos xagc.xnt4.nsg13_lv_nmos xagc.xntr2.nsg13_lv_nmos xagc.xm13.nsg13_lv_nmos xagc.xqp1.nsg13_lv_pmos xagc.xpt.nsg13_lv_pmos xagc.xpf1.nsg13_lv_pmos xagc.xpx.nsg13_lv_pmos xagc.xpxf.nsg13_lv_pmos xagc.xpy.nsg13_lv_pmos xagc.xpyf.nsg13_lv_pmos xagc.xprep.nsg13_lv_pmos xagc.xprs.nsg13_lv_pmos xagc.xptr.nsg13_lv_pmos xagc.xpth.nsg13_lv_pmos xagc.xpmb.nsg13_lv_pmos )
+* every tail, the threshold source, the comparator's bias source, and the output mirrors of the attack and the skip
+set agc = ( xagc.xq2.nsg13_lv_nmos xagc.xnp.nsg13_lv_nmos xagc.xntf.nsg13_lv_nmos xagc.xnrep.nsg13_lv_nmos xagc.xnts.nsg13_lv_nmos xagc.xnta.nsg13_lv_nmos xagc.xntv.nsg13_lv_nmos xagc.xnt3.nsg13_lv_nmos xagc.xnt2.nsg13_lv_nmos xagc.xnt4.nsg13_lv_nmos xagc.xntr2.nsg13_lv_nmos xagc.xm13.nsg13_lv_nmos xagc.xntk.nsg13_lv_nmos xagc.xm22.nsg13_lv_nmos xagc.xnwt.nsg13_lv_nmos xagc.xncl.nsg13_lv_nmos xagc.xqp1.nsg13_lv_pmos xagc.xpt.nsg13_lv_pmos xagc.xpf1.nsg13_lv_pmos xagc.xpx.nsg13_lv_pmos xagc.xpxf.nsg13_lv_pmos xagc.xpy.nsg13_lv_pmos xagc.xpyf.nsg13_lv_pmos xagc.xprep.nsg13_lv_pmos xagc.xprs.nsg13_lv_pmos xagc.xptr.nsg13_lv_pmos xagc.xpth.nsg13_lv_pmos xagc.xpmb.nsg13_lv_pmos xagc.xpvb.nsg13_lv_pmos )
 
 * s2d, outbuf, bias
 set s2d = ( xs2d.xmt.nsg13_lv_nmos xs2d.xmm.nsg13_lv_nmos xs2d.xmq.nsg13_lv_pmos )

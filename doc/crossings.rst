@@ -9,15 +9,10 @@ CI, with the core extracted from its layout: ac (core and agc), loop (core), noi
 outbuf), pulse (outbuf), startup (bias) and saturation (every current source).
 
 ``make crossings`` runs them and writes ``build/crossings/table.md``. The table here comes from
-that target on commit a5b5765, 2026-12-22 (``signoff sim crossings/crossings.toml ac loop noise
-pulse startup saturation`` over the ten crossings). A figure marked (miss) is outside its
+the same command on commit a774fad, 2026-12-23, with four runs at a time instead of the
+target's eight (``signoff sim crossings/crossings.toml ac loop noise pulse startup saturation``
+over the ten crossings, then ``crossings/table.py``). A figure marked (miss) is outside its
 limit. The stretch row is left out.
-
-The AGC was reworked after this run (commit 3da97c6): a current rising with absolute
-temperature for its tails, a servo of M10's resting resistance to an rppd, a pMOS shunt driver
-and a new attack. The crossings have not been run since, so the table below is the first
-circuit's AGC with the new core, and the item ``crossings`` stays on the pending list until
-they run again.
 
 Crossings
 ---------
@@ -68,187 +63,192 @@ Figures
      - fs hot
    * - transimpedance
      - ≥ 66 dBOhm
-     - 79.87
-     - 73.52
-     - 71.36
-     - 69.96
-     - 67.52
-     - 75.6
-     - 82.14
-     - 73.85
-     - 69.94
-     - 70.07
+     - 70.52
+     - 69.08
+     - 73.02
+     - 71.19
+     - 68.43
+     - 73.78
+     - 71.08
+     - 70.11
+     - 71.51
+     - 69.68
    * - bandwidth
      - ≥ 150 MHz
-     - 139.4 (miss)
-     - 194.7
-     - 335.4
-     - 278.9
-     - 310.7
-     - 247.9
-     - 96.02 (miss)
-     - 185.2
-     - 343.5
-     - 265.2
+     - 268.5
+     - 265.5
+     - 270
+     - 226
+     - 256.6
+     - 292.7
+     - 296.6
+     - 247.8
+     - 285.6
+     - 242.1
    * - phase_margin_inactive
      - ≥ 50 deg
-     - 75.31
-     - 79.83
-     - 78.98
-     - 84.89
-     - 82.45
-     - 74.35
-     - 84.24
-     - 84.21
-     - 70.08
-     - 80.81
+     - 59.14
+     - 75.74
+     - 81.24
+     - 86
+     - 83.83
+     - 71.02
+     - 66.95
+     - 80.65
+     - 71.72
+     - 80.68
    * - phase_margin_one_active
      - ≥ 50 deg
-     - 59.74
-     - 72.08
-     - 67.87
-     - 76.18
-     - 69.86
-     - 61.91
-     - 61.57
-     - 59.71
-     - 65.45
-     - 74.82
+     - 57.9
+     - 70.2
+     - 64.15
+     - 73.38
+     - 73.22
+     - 58.86
+     - 59.57
+     - 68.69
+     - 62.88
+     - 72.5
    * - phase_margin_both_active
      - ≥ 50 deg
-     - 70.11
-     - 71.56
-     - 80.15
-     - 67.16
-     - 67.35
-     - 76.43
-     - 54.5
-     - 59.58
-     - 96.15
-     - 79.03
+     - 81.95
+     - 73.12
+     - 72.28
+     - 72.57
+     - 72.43
+     - 73.06
+     - 63.73
+     - 67.99
+     - 76.69
+     - 76.33
    * - noise
      - ≤ 100 nA
-     - 53.79
-     - 69.22
-     - 61.68
-     - 82.73
-     - 91.22
-     - 52.87
-     - 42.2
-     - 64.35
-     - 69.64
-     - 80.67
+     - 78.42
+     - 92.76
+     - 57.89
+     - 78.17
+     - 88.13
+     - 62.33
+     - 68.25
+     - 84
+     - 67.19
+     - 86.02
    * - pulse_width
      - ≤ 15 %
-     - 8.212
-     - 10.61
-     - 13.65
-     - 3.147
-     - 3.49
-     - 15.58 (miss)
-     - 3.355
-     - 1.282
-     - 31.36 (miss)
-     - 4.633
+     - 2.028
+     - 3.318
+     - 5.108
+     - 0.2909
+     - 1.738
+     - 2.98
+     - 1.472
+     - 2.585
+     - 1.681
+     - 1.913
    * - buffer_clipping
      - ≤ 1 dB
-     - 0.7718
-     - 0.6366
-     - 0.2018
-     - 0.2898
-     - 0.3867
-     - 0.6019
-     - 0.6894
-     - 0.6215
-     - 0.5344
-     - 0.3869
+     - 0.6386
+     - 0.549
+     - 0.4824
+     - 0.473
+     - 0.4489
+     - 0.5791
+     - 0.668
+     - 0.5763
+     - 0.5502
+     - 0.4019
    * - startup
      - ≤ 20 us
-     - 0.06717
-     - 0.0008356
-     - 0.02204
-     - 0.04191
-     - 0.01463
-     - 0.02091
-     - 0.00476
-     - 0.006033
-     - 0.002083
-     - 0.07506
+     - 0.1548
+     - 0.0502
+     - 0.1977
+     - 0.1161
+     - 0.07102
+     - 0.2014
+     - 0.1831
+     - 0.05526
+     - 0.1795
+     - 0.1353
    * - lower_corner
      - ≤ 1 MHz
-     - 1.128 (miss)
-     - 3.048 (miss)
-     - 0.6257
-     - 6.871 (miss)
-     - 1.16 (miss)
-     - 0.7498
-     - 7.004 (miss)
-     - 6.884 (miss)
-     - 1.509 (miss)
-     - 6.244 (miss)
+     - 0.8398
+     - 0.7199
+     - 0.6814
+     - 0.6788
+     - 0.8833
+     - 0.6708
+     - 0.7563
+     - 0.6349
+     - 0.7399
+     - 0.73
    * - agc_drop
      - ≤ 150 mV
-     - 355.1 (miss)
-     - 190.9 (miss)
-     - 93.1
-     - 80.08
-     - 83.75
-     - 178.9 (miss)
-     - 259.2 (miss)
-     - 121.2
-     - 124.5
-     - 83.79
+     - 91.28
+     - 105.9
+     - 85.54
+     - 70.13
+     - 76.01
+     - 92.49
+     - 92.64
+     - 90.29
+     - 80.42
+     - 77.43
    * - inactive_top
      - ≥ 5 uA
-     - 1 (miss)
-     - 1.78 (miss)
+     - 10
      - 5.62
-     - 1 (miss)
-     - 1 (miss)
-     - 3.16 (miss)
-     - 1 (miss)
-     - 1 (miss)
      - 5.62
-     - 1.78 (miss)
+     - 5.62
+     - 5.62
+     - 5.62
+     - 10
+     - 5.62
+     - 5.62
+     - 5.62
    * - input_excursion
      - ≤ 0.2 V
-     - 0.4817 (miss)
-     - 0.7495 (miss)
-     - 0.08676
-     - 0.09497
-     - 0.1434
-     - 0.2221 (miss)
-     - 0.3825 (miss)
-     - 0.3475 (miss)
-     - 0.3161 (miss)
-     - 0.2409 (miss)
+     - 0.2602 (miss)
+     - 0.2604 (miss)
+     - 0.1001
+     - 0.2229 (miss)
+     - 0.1838
+     - 0.1885
+     - 0.2011 (miss)
+     - 0.2313 (miss)
+     - 0.203 (miss)
+     - 0.2213 (miss)
    * - saturation_margin
      - ≥ 50 mV
-     - -286.6 (miss)
-     - -362.7 (miss)
-     - -248.6 (miss)
-     - -294.7 (miss)
-     - -323.4 (miss)
-     - -266.2 (miss)
-     - -270.9 (miss)
-     - -334 (miss)
-     - -258.6 (miss)
-     - -317.3 (miss)
+     - -72.63 (miss)
+     - -115.6 (miss)
+     - -0.4863 (miss)
+     - -37.67 (miss)
+     - -67.33 (miss)
+     - -49.93 (miss)
+     - -63.2 (miss)
+     - -101 (miss)
+     - -30.99 (miss)
+     - -66.16 (miss)
 
 What the crossings show
 -----------------------
 
-Every block works at every crossing: the loop keeps at least 54.5° in every region (both-active
-at sf_cold), noise stays below 92 nA, the buffer does not clip, and the bias starts within
-0.08 µs. The misses share two causes, both in the AGC, whose rework has not landed.
+Every block works at every crossing, and every row that holds at the five corners holds at the
+ten crossings too. The loop keeps at least 57.9° in every region (one-active, slow and cold with
+fast passives), noise stays below 93 nA, the buffer does not clip, the bias starts within
+0.21 µs, and the lower corner stays below 0.89 MHz.
 
-- The replica of M10 is fed from the bias mirror, not from a current that rises with absolute
-  temperature, so M10's resting resistance rises with slow nMOS and low temperature. The
-  transimpedance reaches 82.1 dBΩ at sf_cold and the bandwidth falls to 96.0 MHz there, and to
-  139.4 MHz at slow_cold with fast passives. These two bandwidth misses are the only rows
-  that fail at a crossing and hold at every corner. They are listed under ``crossings`` in the
-  pending list.
-- The peak and mean paths are the first circuit's. The lower corner, the drop across M10, the
-  top of the inactive region, the rise of `in` in a pulse and the agc's saturation margins miss
-  at most crossings as they do at the corners, and pulse width misses at slow_cold with the
-  high supply (15.6%) and at fs_cold (31.4%). Those rows are on the pending list already.
+Two rows miss, and both miss at the corners too, so they are on the pending list already:
+
+- input_excursion misses at seven crossings, by up to 0.260 V at slow and hot with fast
+  passives, for the reason given at the corners (the parallel device's comparator trips about
+  0.5 ns into the pulse).
+- saturation_margin misses at every crossing, by up to −116 mV at slow and hot with fast
+  passives. The devices are those of the corners (the replica's source and its twin at 2 mA,
+  and the tails under the pairs whose gates sit at `in`), and two more that hold 50 mV at the
+  corners: the replica's source and its servo copy at rest (8 mV at sf_cold), and the threshold
+  ladder's source XPTH at rest (11 mV at sf_hot).
+
+Against the first circuit's AGC (commit a5b5765), the reworked one removes the bandwidth misses
+at slow_cold with fast passives and at sf_cold, and the misses of the lower corner, the drop
+across M10, the top of the inactive region and pulse width.

@@ -389,21 +389,153 @@ sources set to their op values instead of 1 F.
 In's rise in a pulse
 --------------------
 
-The parallel device's comparator trips about 0.5 ns into a 2 mA pulse, by when `in` has risen
-0.27 V at slow_hot. One attempt compared `in` with `out` plus 0.3 V instead of with `in`'s own
-low-pass, since `out` falls three times faster than `in` rises: the offset node could not
-follow `out` through the comparator's gate capacitance, the trip came later and `in` rose
-0.38 V, and the wider pair cost 20% of bandwidth at fast_hot. The row stays pending.
+The first comparator on `in` tripped about 0.5 ns into a 2 mA pulse, by when `in` had risen
+0.27 V at slow_hot. Its pair's gates sat at `in` (0.57 V at slow_hot) and took 0.44 V of
+gate-source voltage, so its tail XNTV was in triode (−45 mV), and its pMOS mirror at 86 µA
+needed 0.95 V, which put the reference side in triode as well. The trip came only once `in`
+stood about 0.1 V above its low-pass, and three inverters later `vgp` rose 0.9 ns into the
+pulse. Comparing `in` with `out` plus 0.3 V instead came later still (0.38 V), because the
+offset node could not follow `out` through the comparator's gate capacitance.
 
-Saturation of the agc's tails
------------------------------
+Now `in` reaches the comparator only through two 0.5 pF capacitors, so the comparator's bias
+does not hang on `in`'s level. The in side XM20A sits on a gate line set by a diode of one of
+its fingers, and XNTV, a copy of it, sets the load's gate through a pMOS diode. The load XPV2
+is 1.5 times that diode, which is the trip offset, and its gate is coupled to `in` too, so as
+`in` rises the pull-down grows and the load turns off together. The inverters are sized for the
+edge that fires, into an 80 µm driver. While the shunt is on, XPBL holds the comparator's output
+high, so the function bench's tone on 2 mA cannot fire the gate (with the load coupled and no
+block, the 2 mA segment read −4.0 dB at slow_hot). The coupling resistors make a 40 ns
+high-pass: with 0.1 µs the gate stayed on for 90 ns after the 200 µA to 2 mA step, the boost
+overshot and the 2 mA segment read 1.54 dB at tt. `in` now rises 0.09 to 0.18 V over the
+corners, XNTV has 340 to 450 mV of margin, and the bandwidth at slow_hot fell by about 6 MHz
+(``signoff sim`` of pulse, saturation and ac on the comparator's working tree).
 
-The parallel-device comparator's tail (XNTV) and the shunt release's tail (XNTR2) sit under
-pairs whose gates are at `in`, about 0.57 V at slow_hot, and leave saturation there by 35 to 45
-mV (op of the landed netlist at slow_hot on the schematic core: XNTV −45 mV at 10 nA, XNTR2 −44
-mV at 2 mA; XPREP −90 mV and XPRS −105 mV at 2 mA, and XPREP only 50 mV at rest). Widening both
-pairs four times gave them 113 to 189 mV of margin at tt (not run at
-slow_hot), but it loads `in` (bandwidth 237 to 187 MHz at slow_hot) and broke the function
-deck, so it was not kept. The replica's source
-XPREP and its twin leave saturation at 2 mA, where M15 lifts `vg` to within 0.08 V of vdd. The
-row stays pending with these devices named.
+Other attempts, on ngspice decks of the pulse bench at slow_hot with the schematic core (rise
+of `in`): a pair biased from a divider of vdd through the coupling capacitors (0.42 V, the
+reference side in triode); the in side mirrored against a fixed sink (never fired, no
+headroom); a level-shifted pair on a tail with a 1.5:1 mirror (0.30 V, the tail's drain
+capacitance held it); no tail with 0.5 µm fingers (0.30 V, too little gm); 0.13 µm fingers at
+100 µA with a 2:1 load (0.24 V) and 1.5:1 (0.20 V); a re-tapered chain alone (0.195 V); a
+cascode on the in side (0.22 V, the load's gate-drain capacitance dragged its gate down).
+
+While sizing it, the kit's PSP model did not scale a single wide finger's current with its
+width at low overdrive: at ss and 105 °C with 0.254 V on the gate, a 4/1 µm device gave 2.4 µA,
+a 100/1 µm device 181 µA, and the same 100 µm drawn as ten fingers 83 µA. Every device of the
+new comparator is in fingers of at most 5 µm, and devices that mirror each other share a finger
+width. The older tails of the agc (XNTA, XNT4, XNT3 and the pairs at 40 µm in one finger) carry
+two to three times what their ratio to XNBT gives; their comments quote the op, so they are
+right for the schematic, but the agc is not drawn yet and a layout in fingers will move them.
+
+The 20 µA segment after the step
+--------------------------------
+
+After the step from 10 nA, `hold` rests 30 to 70 mV below vdd and M15 conducts only once it has
+fallen a threshold voltage, about 0.45 V at fast_cold. The regulation pair took 400 ns to slew
+through that dead zone (function deck at fast_cold: `hold` from 1.23 V at 2.0 µs to 0.77 V at
+2.4 µs, where `vg` first moves), so the 20 µA segment's gain was still high by 1.99 dB at
+fast_cold and 1.52 dB at fast_hot. A second pair now compares `in` with a 37 mV tap (outs4, moved
+from 53 mV) and pulls `hold` down while M15 is still off. A fifth-size copy of M15 takes M15's
+current back out of its output, so the path dies as soon as M15 conducts and is off at every
+point of the ac sweep, which leaves the lower corner where it was.
+
+What is left at the fast corners is the rep servo. In the function bench `rep` sits 31 to 50 mV
+below `out` at the step, 2 µs after the supply ramp, because the servo's 5 pF starts at vdd
+with XPTR off and slews at about 0.12 V/µs, and the sink then pulls `rep` down through the
+low-pass resistor. M15 has to make up for it, so `hold` ends 150 mV below its dc value at
+fast_cold.
+
+Attempts (function deck on the schematic core unless ``signoff sim`` is named):
+
+- The regulation pair at 2 and 4 µm length: 1.21 and 1.16 dB at fast_cold, 1.52 dB at fast_hot
+  at 4 µm.
+- The pair's in side on a pMOS diode, mirrored to a cascoded nMOS that pulls `hold`: 0.40 dB at
+  fast_cold and 0.55 dB at fast_hot, but −1.42 dB at slow_hot, and the 2 mA segment at slow_cold
+  read −3.18 dB, swinging by 2 dB, because `hold` went to 8 mV at 2 mA (``signoff sim``).
+- The same with half the tail taken back by a copy of M15's current (−3.19 dB on the 2 mA
+  segment at slow_cold), and with a current-limited floor for `hold` from the 100 mV tap (−3.18
+  dB there). Neither was kept.
+- The rep servo's capacitor to a diode copy of XPTR instead of vdd, so that `tr` starts near its
+  rest. During the supply ramp `out` rises before `rep`, the servo winds `tr` down to 0.79 V, and
+  `rep` then rides 15 to 25 mV above `out` at the step and swings by 50 mV across the segment.
+  The 20 µA segment read 1.45 dB at fast_cold and 1.26 dB at fast_hot (``signoff sim``), against
+  1.37 and 0.93 dB without it. Not kept.
+
+The row stays open at fast_cold. The fix this points to is a rep servo that settles within the
+microsecond between the ramp and the first step without a faster small-signal loop, whose
+crossover must stay below the 400 kHz pole of the core's low-pass.
+
+The mean path's gated boost
+---------------------------
+
+The boost of the AGC's rework stopped on the low-passed drop. The shunt takes its current about
+30 ns after `int` has crossed the driver's dead zone, and by then the boost had carried `vsh`
+past its final level (0.61 V against 0.395 V at fast_hot after the settle bench's step). The
+drop went to −0.8 V, the release lifted `int` only until the drop came back to about −50 mV,
+and the peak loop, seeing a drop below 29 mV, let `vg` sag for a microsecond (1100 ns at
+fast_hot in the CI run of 8dc3664). Four changes landed:
+
+- The boost is gated on `vsh`. An nMOS at the shunt's length with `vsh` on its gate and an
+  inverter pull `bst` below `mb` once `vsh` nears the shunt's onset, so the boost crosses the
+  dead zone at full speed and stops before the shunt takes over. The boost device went from 3 to
+  6 µm, since the gate now limits the overshoot.
+- A proportional boost carries `vsh` from the gate's trip to its final level: a pair on the
+  boost's low-passed `in` and threshold with one 7.4 µA tail and 22 kΩ of degeneration to each
+  source, a wide linear range at about 25 µS. Its excess over 1.1 times the reference side flows
+  into `int`, so it slows as it lands, and the 2 mA segment's tone barely reaches it.
+- `int` rests at the driver's onset instead of at vdd. A replica of the driver at 2/5 width and
+  a level shift set the gate of a pMOS clamp that sinks the linear pair's 0.06 µA, so `int`
+  rests 0.33 V below vdd at tt with `vsh` at 6 mV, and a step no longer has to carry `int`
+  across the 0.35 to 0.5 V in which the driver is off. At fast_hot `vsh` rests at 32 mV and M11
+  leaks about 1 µA, so the drop at 10 nA is −2 mV there and the ac bench's resting resistance of
+  M10, a drop over a current of a few nA, means nothing at that corner.
+- The release's tail went from 53 to 5.7 µA, with its pair twice as wide, for headroom under
+  `in`: XNTR2 has 146 to 228 mV of margin.
+
+Attempts, on settle decks on the schematic core unless a run is named: a 1/20 copy of `bst`
+left ungated beside the gated boost (880 ns at fast_hot, the drop stayed above 150 mV for
+600 ns); the proportional boost's mirror with its source on vss (it leaked 0.09 µA at fast_hot
+and held `vsh` at 0.2 V at rest); its reference at the 77 mV tap (680 ns at fast_hot, `vg`
+sagged); the boost at 10 µm with the proportional tail doubled (1220 ns, `vsh` overshot); the
+gate as a series nMOS (520 ns at slow_hot) or pulling `bst` with a 1 µm sensor (1240 ns at
+fast_hot); and without the rest clamp (480 ns at slow_hot, ``signoff sim``).
+
+At slow_hot the transimpedance stays 6 to 20 dB low for about 270 ns after the step while the
+boost brings the shunt up, and then lies 2 to 3 dB high for 90 ns, so settling there is still
+above its limit.
+
+Two things changed when the mean path was joined with the new comparator and the peak path's
+skip. The settle bench gave 200, 380, 860, 40 and 180 ns at tt, slow_cold, slow_hot, fast_cold
+and fast_hot (``signoff sim`` on the joined working tree), against 120, 200, 360, 20 and 140 ns
+with the mean path alone, so settling at slow_hot is back near where it was. And with the
+clamp's level shift at 2 µm, `vsh` rested at 32 mV at fast_hot and rose 5 mV by 10 µA, as the
+linear pair's surplus into the clamp shrank with the drop, so the benches classified every
+point from 10 µA up as both-active and the loop bench found no one-active point there. At 8 µm
+the clamp sits about 50 mV higher, `vsh` rests at 9 mV, and 10 to 32 µA are one-active again.
+At 16 µm settling at tt went to 580 ns.
+
+Saturation of the agc's sources
+-------------------------------
+
+The comparator's rework and the release's smaller tail took XNTV and XNTR2 out of triode (see
+the two sections above). Two more sources were short of 50 mV at rest. The replica's source and
+its servo copy (XPF1, XPREP, XPRS) had 33 mV at slow_cold and 8 mV at sf_cold, because `vg`
+rests only about 0.15 V below vdd there and at 30/2 µm they ran in moderate inversion with a
+vdsat near 0.11 V. At 240/1 µm they run in weak inversion. Widening them alone lowered their
+source-gate voltage from 0.43 to 0.30 V, which lifted `gc` 0.12 V above the servo's mirror
+diode `fd`, and the servo then settled with 3 mV between `x` and `y` and took M10's resting
+resistance down 8% at tt (op on the schematic core). The servo's mirror XFD/XFM went to the
+same current density (80/1 µm), which puts `fd` back within 2 mV of `gc` and R10 back at its
+value. The threshold ladder's source XPTH had 11 mV at sf_hot, because the ladder's top resistor
+lifted its drain 183 mV above `out` for a tap that nothing read; the ladder now stops at the
+boost's 136 mV tap.
+
+At 2 mA the replica's source and its twin stay in triode, and analysis shows no size of theirs
+that fixes it. In the both-active region M10 is at full gate drive, so the peak path takes `vg`
+to within 0.08 V of vdd at slow_hot by design, and PSP's vdss of a pMOS in weak inversion does
+not fall below about 0.13 V at 105 °C. Holding `vg` 0.2 V below vdd instead would leave the peak
+path about 0.04 V of `vg` above its rest at slow_hot, against the 0.14 V it uses. Attempts on
+the row: the pairs over XNTV and XNTR2 four times wider (margin at tt, but bandwidth at slow_hot
+fell from 237 to 187 MHz and the function deck broke); then, for the sources at 2 mA (saturation
+bench at slow_hot on op decks of the schematic core), 120/1 µm (−78 mV), 240/0.5 µm (−76 mV),
+and 240/1 µm with the servo's mirror matched (−72 mV with the core extracted, kept for the
+margin at rest).
