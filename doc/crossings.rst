@@ -9,7 +9,7 @@ CI, with the core extracted from its layout: ac (core and agc), loop (core), noi
 outbuf), pulse (outbuf), startup (bias) and saturation (every current source).
 
 ``make crossings`` runs them and writes ``build/crossings/table.md``. The table here comes from
-the same command on commit a774fad, 2026-12-23, with four runs at a time instead of the
+the same command on commit 95a5bbb, 2026-12-23, with three runs at a time instead of the
 target's eight (``signoff sim crossings/crossings.toml ac loop noise pulse startup saturation``
 over the ten crossings, then ``crossings/table.py``). A figure marked (miss) is outside its
 limit. The stretch row is left out.
@@ -63,192 +63,190 @@ Figures
      - fs hot
    * - transimpedance
      - ≥ 66 dBOhm
-     - 70.52
-     - 69.08
-     - 73.02
-     - 71.19
-     - 68.43
-     - 73.78
-     - 71.08
-     - 70.11
-     - 71.51
-     - 69.68
+     - 70.43
+     - 69
+     - 72.97
+     - 71.05
+     - 68.33
+     - 73.69
+     - 71.01
+     - 70.04
+     - 71.43
+     - 69.72
    * - bandwidth
      - ≥ 150 MHz
-     - 268.5
-     - 265.5
-     - 270
-     - 226
-     - 256.6
-     - 292.7
-     - 296.6
-     - 247.8
-     - 285.6
-     - 242.1
+     - 250.2
+     - 254.9
+     - 257.8
+     - 219.5
+     - 253.4
+     - 276.3
+     - 281.8
+     - 242.3
+     - 269.4
+     - 235.8
    * - phase_margin_inactive
      - ≥ 50 deg
-     - 59.14
-     - 75.74
-     - 81.24
-     - 86
-     - 83.83
-     - 71.02
-     - 66.95
-     - 80.65
-     - 71.72
-     - 80.68
+     - 61.5
+     - 77.48
+     - 83.23
+     - 88.26
+     - 85.64
+     - 73.25
+     - 68.94
+     - 81.82
+     - 73.87
+     - 83.16
    * - phase_margin_one_active
      - ≥ 50 deg
-     - 57.9
-     - 70.2
-     - 64.15
-     - 73.38
-     - 73.22
-     - 58.86
-     - 59.57
-     - 68.69
-     - 62.88
-     - 72.5
+     - 60.11
+     - 71.58
+     - 65.58
+     - 79.2
+     - 74.88
+     - 60.99
+     - 61.51
+     - 71.41
+     - 64.8
+     - 73.74
    * - phase_margin_both_active
      - ≥ 50 deg
-     - 81.95
-     - 73.12
-     - 72.28
-     - 72.57
-     - 72.43
-     - 73.06
-     - 63.73
-     - 67.99
-     - 76.69
-     - 76.33
+     - 82.76
+     - 73.77
+     - 68.84
+     - 72.99
+     - 72.5
+     - 73.76
+     - 62.12
+     - 68.13
+     - 83.82
+     - 76.44
    * - noise
      - ≤ 100 nA
-     - 78.42
-     - 92.76
-     - 57.89
-     - 78.17
-     - 88.13
-     - 62.33
-     - 68.25
-     - 84
-     - 67.19
-     - 86.02
+     - 81.78
+     - 95.57
+     - 59.82
+     - 80.59
+     - 90.13
+     - 64.87
+     - 70.95
+     - 86.32
+     - 69.76
+     - 88.21
    * - pulse_width
      - ≤ 15 %
-     - 2.028
-     - 3.318
-     - 5.108
-     - 0.2909
-     - 1.738
-     - 2.98
-     - 1.472
-     - 2.585
-     - 1.681
-     - 1.913
+     - 4.329
+     - 3.861
+     - 0.547
+     - 1.814
+     - 2.276
+     - 2.62
+     - 3.308
+     - 3.186
+     - 2.938
+     - 2.633
    * - buffer_clipping
      - ≤ 1 dB
-     - 0.6386
-     - 0.549
-     - 0.4824
-     - 0.473
-     - 0.4489
-     - 0.5791
-     - 0.668
-     - 0.5763
-     - 0.5502
-     - 0.4019
+     - 0.3623
+     - 0.4405
+     - 0.2915
+     - 0.3087
+     - 0.4266
+     - 0.1047
+     - 0.34
+     - 0.4928
+     - 0.2665
+     - 0.3505
    * - startup
      - ≤ 20 us
-     - 0.1548
-     - 0.0502
-     - 0.1977
-     - 0.1161
-     - 0.07102
-     - 0.2014
-     - 0.1831
-     - 0.05526
-     - 0.1795
-     - 0.1353
+     - 0.1575
+     - 0.03515
+     - 0.1281
+     - 0.1203
+     - 0.03455
+     - 0.1606
+     - 0.1102
+     - 0.05456
+     - 0.1345
+     - 0.08365
    * - lower_corner
      - ≤ 1 MHz
-     - 0.8398
-     - 0.7199
-     - 0.6814
-     - 0.6788
-     - 0.8833
-     - 0.6708
-     - 0.7563
-     - 0.6349
-     - 0.7399
-     - 0.73
+     - 0.8226
+     - 0.7016
+     - 0.6743
+     - 0.6552
+     - 0.853
+     - 0.6606
+     - 0.742
+     - 0.6237
+     - 0.7292
+     - 0.7129
    * - agc_drop
      - ≤ 150 mV
-     - 91.28
-     - 105.9
-     - 85.54
-     - 70.13
-     - 76.01
-     - 92.49
-     - 92.64
-     - 90.29
-     - 80.42
-     - 77.43
+     - 91.81
+     - 106.5
+     - 85.86
+     - 66.6
+     - 73.62
+     - 92.87
+     - 93.23
+     - 90.45
+     - 80.73
+     - 76.66
    * - inactive_top
      - ≥ 5 uA
      - 10
      - 5.62
      - 5.62
-     - 5.62
-     - 5.62
+     - 3.16 (miss)
+     - 3.16 (miss)
      - 5.62
      - 10
      - 5.62
      - 5.62
-     - 5.62
+     - 3.16 (miss)
    * - input_excursion
      - ≤ 0.2 V
-     - 0.2602 (miss)
-     - 0.2604 (miss)
-     - 0.1001
-     - 0.2229 (miss)
-     - 0.1838
-     - 0.1885
-     - 0.2011 (miss)
-     - 0.2313 (miss)
-     - 0.203 (miss)
-     - 0.2213 (miss)
+     - 0.176
+     - 0.1654
+     - 0.09273
+     - 0.1318
+     - 0.1339
+     - 0.1285
+     - 0.1311
+     - 0.1454
+     - 0.1326
+     - 0.1496
    * - saturation_margin
      - ≥ 50 mV
-     - -72.63 (miss)
-     - -115.6 (miss)
-     - -0.4863 (miss)
-     - -37.67 (miss)
-     - -67.33 (miss)
-     - -49.93 (miss)
-     - -63.2 (miss)
-     - -101 (miss)
-     - -30.99 (miss)
-     - -66.16 (miss)
+     - -44.5 (miss)
+     - -78.87 (miss)
+     - 22.35 (miss)
+     - -7.559 (miss)
+     - -33.5 (miss)
+     - -24.64 (miss)
+     - -37.73 (miss)
+     - -68.81 (miss)
+     - -5.99 (miss)
+     - -33.61 (miss)
 
 What the crossings show
 -----------------------
 
-Every block works at every crossing, and every row that holds at the five corners holds at the
-ten crossings too. The loop keeps at least 57.9° in every region (one-active, slow and cold with
-fast passives), noise stays below 93 nA, the buffer does not clip, the bias starts within
-0.21 µs, and the lower corner stays below 0.89 MHz.
+Every block works at every crossing. The loop keeps at least 60.1° in every region (one-active,
+slow and cold with fast passives), noise stays below 96 nA, the buffer does not clip, the bias
+starts within 0.17 µs, the lower corner stays below 0.86 MHz, and `in` rises at most 0.18 V in
+a pulse.
 
-Two rows miss, and both miss at the corners too, so they are on the pending list already:
+Two rows miss:
 
-- input_excursion misses at seven crossings, by up to 0.260 V at slow and hot with fast
-  passives, for the reason given at the corners (the parallel device's comparator trips about
-  0.5 ns into the pulse).
-- saturation_margin misses at every crossing, by up to −116 mV at slow and hot with fast
-  passives. The devices are those of the corners (the replica's source and its twin at 2 mA,
-  and the tails under the pairs whose gates sit at `in`), and two more that hold 50 mV at the
-  corners: the replica's source and its servo copy at rest (8 mV at sf_cold), and the threshold
-  ladder's source XPTH at rest (11 mV at sf_hot).
-
-Against the first circuit's AGC (commit a5b5765), the reworked one removes the bandwidth misses
-at slow_cold with fast passives and at sf_cold, and the misses of the lower corner, the drop
-across M10, the top of the inactive region and pulse width.
+- inactive_top misses at the three hot crossings with fast nMOS (ff hot with slow passives, ff
+  hot at the low supply, fs hot), where the inactive region ends at 3.16 µA. It holds at the
+  five corners (5.62 µA at least). There the peak path lifts `vg` before the drop reaches its
+  29 mV threshold: at 5.62 µA M10's gate-source voltage is 11 mV above its rest with a drop of
+  11 mV (ac bench at ff hot with slow passives), while `vsh` stays within 2 mV of its rest. The
+  cause is not found yet. It is not mended in this cut and is listed under ``crossings`` in the
+  pending list.
+- saturation_margin misses at every crossing, by up to −79 mV at slow and hot with fast
+  passives, as at the corners: the replica's source and its twin at 2 mA, where `vg` stands
+  within 0.08 V of vdd by design.

@@ -19,7 +19,8 @@ Stage 1 is still below the 1.5 GHz at which the plan asks for the split gate. It
 built in this cut: the phase margin is 76.5° and the bandwidth 176 MHz at slow_cold, so the
 rows that the split gate protects hold without it, and the coupling network of a split gate
 would put a low-frequency shelf into the loop gain that the lower-corner row then has to
-absorb. The split gate stays on the pending list until the corners are closed.
+absorb. The split gate stayed on the pending list until every region kept 60° at every
+corner, and was then dropped.
 
 The mean path as a high-pass
 ----------------------------

@@ -63,7 +63,7 @@ from the run named in the README's results table.
      - Likely misses phase margin and bandwidth at slow_cold
      - Measured by the poles bench. Stage 1's pole is 1.09 GHz at slow_cold, below the
        1.5 GHz trigger, so the plan asks for the split gate. It is not built yet. The rows
-       it protects hold at slow_cold on the schematic; the split gate is listed as pending.
+       it protects hold at slow_cold on the schematic; the split gate was dropped later (C10).
      - poles bench at every corner; phase margin and bandwidth rows
    * - 8
      - The s2d pair was linear over only about one overdrive and clipped at slow_cold.
@@ -155,10 +155,10 @@ named. Each open item is on the pending list.
    * - C3
      - M10 saturated in a 2 mA pulse at slow_hot and the trailing edge was 33% late.
      - Blocks pulse_width
-     - Fixed for pulse width, not for `in`'s rise. XM10P (40/1 µm) is driven by a
-       comparator of `in` against its own low-pass; pulse width is met at every corner
-       (worst 4.9% at fast_cold). `in` still rises 0.28 V at slow_hot, against 0.2 V,
-       because the comparator trips about 0.5 ns into the pulse (pending, with an attempt).
+     - Fixed. XM10P (40/1 µm) is driven by a comparator that sees `in` through two 0.5 pF
+       capacitors, so its bias does not hang on `in`'s level, and it is blocked while the
+       shunt is on. `in` rises at most 0.176 V (slow_cold) and pulse width is at most 4.6%
+       (slow_cold) at every corner (CI run of 95a5bbb).
      - pulse bench prints ``in_excursion_v``; rows pulse_width and input_excursion
    * - C4
      - M11's gate stopped at 0.43 V at slow_cold, so the core saturated at 2 mA.
@@ -171,10 +171,10 @@ named. Each open item is on the pending list.
      - Blocks function at hot corners
      - The attack is built in proportion to the excess above 100 mV, and the run at ±50% of
        its gain is recorded (1.00 and 0.93 dB at slow_hot against 0.97 dB, function deck
-       on the schematic core, design notes).
-       The function row is still open, now on the 20 µA segment, where the peak loop,
-       slowed for the lower corner, has not finished compressing (pending, with the
-       attempts in the design notes).
+       on the schematic core, design notes). A skip now carries `hold` through M15's dead
+       zone after a step. function_typical is met (0.84 dB at tt); the function row is
+       still open on the 20 µA segment at fast_cold (1.36 dB), where the rep servo has not
+       settled 2 µs after the supply ramp (pending, with the attempts in the design notes).
      - rows function and function_typical
    * - C6
      - Regions were classified by the rise of `vg`, which follows `out`.
@@ -193,10 +193,11 @@ named. Each open item is on the pending list.
    * - C8
      - The s2d's split tails were in triode and the largest noise source at slow_cold.
      - Blocks noise
-     - Fixed in s2d, outbuf and bias. In the agc, the tails of the parallel-device
-       comparator and of the shunt release sit under pairs whose gates are at `in` and
-       leave saturation at slow_hot, and the replica's source leaves it at 2 mA (pending,
-       with an attempt).
+     - Fixed in s2d, outbuf and bias, and in the agc except for one case. The comparator's
+       rework and a smaller release tail took XNTV and XNTR2 out of triode, and the replica's
+       sources run in weak inversion. At 2 mA the replica's source and its twin stay in
+       triode (−72 mV at slow_hot), because `vg` stands within 0.08 V of vdd there by design;
+       analysis and three attempts show it out of reach, and the row stays printed as unmet.
      - project row saturation_margin; noise row
    * - C9
      - Size comments were wrong by more than 30%.
@@ -208,9 +209,10 @@ named. Each open item is on the pending list.
      - Stage 1's pole was below the split gate's 1.5 GHz trigger, yet the phase margin was
        73° or more.
      - None
-     - The trigger was a stand-in for the margin. The one-active region keeps 57.8° at
-       slow_cold, short of the 60° that dropping the split gate asks for, so it stays on
-       the pending list.
+     - The trigger was a stand-in for the margin. Every region keeps at least 60° at every
+       corner (one-active 60.2° at slow_cold, CI run of 95a5bbb), so the split gate is
+       dropped from the pending list; it returns if raising the loop gain takes a region
+       below 60°.
      - loop bench; rows phase_margin_*
    * - V1
      - A uniformly slower AGC loop fails the function row.

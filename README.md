@@ -46,38 +46,38 @@ with the core extracted from its layout (the other blocks as schematics), or ove
 fixed-seed mismatch samples at tt for a mismatch row. Status is the sign-off's verdict: met at
 every corner, or pending with the reason in `signoff/pending`.
 
-The figures come from `.ci/run` on a clean clone of commit 8dc3664, 2026-12-23
-(`signoff run signoff/tia.toml`; the whole `.ci/run` took 2793 s of wall time). The
+The figures come from `.ci/run` on a clean clone of commit 95a5bbb, 2026-12-23
+(`signoff run signoff/tia.toml`; the whole `.ci/run` took 3923 s of wall time). The
 schematic-only and typical-corner columns of the earlier table were not rerun on this commit.
 No figure comes from the Verilog-A model, which is not built. The stretch goal for the
-bandwidth (250 MHz) is missed at slow_hot (234.8 MHz).
+bandwidth (250 MHz) is missed at slow_hot and slow_cold.
 
 | Row | Limit | Worst, core extracted (where) | Status |
 |---|---|---|---|
-| transimpedance | ≥ 66 dBOhm | 69.1 dBOhm (fast_hot) | met |
-| transimpedance_mismatch | ≥ 66 dBOhm | 69.9 dBOhm (tt sample 12) | met |
-| bandwidth | ≥ 150 MHz | 235 MHz (slow_hot) | met |
-| phase_margin_inactive | ≥ 50 deg | 63.6 deg (slow_cold) | met |
-| phase_margin_one_active | ≥ 50 deg | 57.8 deg (slow_cold) | met |
-| phase_margin_both_active | ≥ 50 deg | 71.7 deg (fast_cold) | met |
-| phase_margin_inactive_mismatch | ≥ 50 deg | 74.3 deg (tt sample 2) | met |
-| phase_margin_one_active_mismatch | ≥ 50 deg | 66 deg (tt sample 2) | met |
-| phase_margin_both_active_mismatch | ≥ 50 deg | 70.9 deg (tt sample 19) | met |
-| noise | ≤ 100 nA | 85.4 nA (slow_hot) | met |
-| pulse_width | ≤ 15 % | 4.88 % (fast_cold) | met |
-| pulse_width_mismatch | ≤ 15 % | 1.19 % (tt sample 12) | met |
-| buffer_clipping | ≤ 1 dB | 0.564 dB (fast_hot) | met |
-| settling | ≤ 300 ns | 1100 ns (fast_hot) | pending |
-| power | ≤ 14 mW | 10.5 mW (tt) | met |
-| function_typical | ≤ 1 dB | 1.34 dB (tt) | pending |
-| function | ≤ 1 dB | 1.99 dB (fast_cold) | pending |
-| startup | ≤ 20 us | 0.202 us (slow_cold) | met |
+| transimpedance | ≥ 66 dBOhm | 68.6 dBOhm (fast_hot) | met |
+| transimpedance_mismatch | ≥ 66 dBOhm | 69.7 dBOhm (tt sample 5) | met |
+| bandwidth | ≥ 150 MHz | 225 MHz (slow_hot) | met |
+| phase_margin_inactive | ≥ 50 deg | 66.2 deg (slow_cold) | met |
+| phase_margin_one_active | ≥ 50 deg | 60.2 deg (slow_cold) | met |
+| phase_margin_both_active | ≥ 50 deg | 69.2 deg (fast_cold) | met |
+| phase_margin_inactive_mismatch | ≥ 50 deg | 75.4 deg (tt sample 2) | met |
+| phase_margin_one_active_mismatch | ≥ 50 deg | 67.1 deg (tt sample 2) | met |
+| phase_margin_both_active_mismatch | ≥ 50 deg | 71.1 deg (tt sample 8) | met |
+| noise | ≤ 100 nA | 89.3 nA (fast_hot) | met |
+| pulse_width | ≤ 15 % | 4.59 % (slow_cold) | met |
+| pulse_width_mismatch | ≤ 15 % | 2.29 % (tt sample 18) | met |
+| buffer_clipping | ≤ 1 dB | 0.635 dB (fast_cold) | met |
+| settling | ≤ 300 ns | 860 ns (slow_hot) | pending |
+| power | ≤ 14 mW | 10.3 mW (tt) | met |
+| function_typical | ≤ 1 dB | 0.839 dB (tt) | met |
+| function | ≤ 1 dB | 1.36 dB (fast_cold) | pending |
+| startup | ≤ 20 us | 0.212 us (slow_cold) | met |
 | model_agreement |  | there is no [[bench]] named model yet | pending |
-| lower_corner | ≤ 1 MHz | 0.952 MHz (fast_cold) | met |
-| agc_drop | ≤ 150 mV | 94.7 mV (slow_hot) | met |
+| lower_corner | ≤ 1 MHz | 0.938 MHz (fast_cold) | met |
+| agc_drop | ≤ 150 mV | 95 mV (slow_hot) | met |
 | inactive_top | ≥ 5 uA | 5.62 uA (tt) | met |
-| input_excursion | ≤ 0.2 V | 0.281 V (slow_hot) | pending |
-| saturation_margin | ≥ 50 mV | -103 mV (slow_hot) | pending |
+| input_excursion | ≤ 0.2 V | 0.176 V (slow_cold) | met |
+| saturation_margin | ≥ 50 mV | -72 mV (slow_hot) | pending |
 
 The drawn core alone (`signoff run signoff/tia_core.toml` in the same CI run, SIGNOFF PASS) has
 zero DRC errors, an LVS match, and a core-loop phase margin of at least 71.6° against its
@@ -86,7 +86,10 @@ limit of 50°.
 The AGC is reworked: a current that rises with absolute temperature biases its amplifiers, a
 servo holds one finger of M10 at the resistance of an rppd and gives the core's replica its
 current, the attack acts in proportion to the excess of the drop above its threshold, a pMOS
-drives the shunt's divider, and a comparator on `in` drives the parallel feedback device.
+drives the shunt's divider, and a comparator that sees `in` through two small capacitors drives
+the parallel feedback device. A skip carries the peak path through M15's dead zone after a
+step, and the mean path's boost is gated on `vsh`. The saturation row stays unmet at 2 mA,
+where `vg` stands within 0.08 V of vdd by design (analysis and three attempts in the notes).
 `doc/design_notes.rst` says what each attempt on the rows still open gave. The crossings of
 the specification's ranges are recorded in `doc/crossings.rst`.
 
