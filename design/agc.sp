@@ -150,11 +150,11 @@ XPD vsh int vdd vdd sg13_lv_pmos w=20u l=0.5u         ; shunt driver: reaches wi
 * rest clamp of int at the driver's onset
 * Without it int rests at vdd, and a step must first carry it across the 0.35 to 0.5 V in which the driver
 * is still off. The clamp holds int at 0.91 V at tt, where XPD carries 0.17 uA and vsh sits at 2 mV.
-* At fast_hot vsh rests at 9 mV and M11 leaks about 1 uA, so the drop at 10 nA is about -1 mV there.
+* At fast_hot vsh rests at 9 mV and M11 leaks about 0.65 uA, so the drop at 10 nA is about -1 mV there.
 XCR1 cr1 cr1 vdd vdd sg13_lv_pmos w=8u l=0.5u         ; replica of XPD at 2/5 width: puts the clamp near the driver's onset
 XCR2 cr2 cr2 cr1 vdd sg13_lv_pmos w=8u l=0.5u ng=4    ; level shift for the clamp's gate; at 2 um vsh rested at 32 mV at fast_hot and rose 5 mV by 10 uA
 XNCL cr2 nt vss vss sg13_lv_nmos w=0.4u l=1u          ; 0.18 uA through XCR1 and XCR2
-XCL vss cr2 int vdd sg13_lv_pmos w=2u l=0.5u          ; a quarter of XCR2, its shift's rest: sinks the pair's 0.06 uA at rest, off at 2 mA
+XCL vss cr2 int vdd sg13_lv_pmos w=2u l=0.5u          ; one finger of XCR2: sinks the pair's 0.06 uA at rest, off at 2 mA
 
 * mean-path boost: pulls int down fast while the low-passed drop exceeds 136 mV and the shunt is still off
 XRBI in bi vss rppd w=0.5u l=117u                     ; 60 kohm

@@ -242,8 +242,8 @@ Two rows miss:
 
 - inactive_top misses at the three hot crossings with fast nMOS (ff hot with slow passives, ff
   hot at the low supply, fs hot), where the inactive region ends at 3.16 µA. It holds at the
-  five corners (5.62 µA at least). There the peak path lifts `vg` before the drop reaches its
-  29 mV threshold: at 5.62 µA M10's gate-source voltage is 11 mV above its rest with a drop of
+  five corners (5.62 µA at least). There M10's gate-source voltage rises before the drop
+  reaches the regulation's 29 mV threshold: at 5.62 µA it is 11 mV above its rest with a drop of
   11 mV (ac bench at ff hot with slow passives), while `vsh` stays within 2 mV of its rest. The
   cause is not found yet. It is not mended in this cut and is listed under ``crossings`` in the
   pending list.

@@ -461,7 +461,9 @@ Attempts (function deck on the schematic core unless ``signoff sim`` is named):
   The 20 µA segment read 1.45 dB at fast_cold and 1.26 dB at fast_hot (``signoff sim``), against
   1.37 and 0.93 dB without it. Not kept.
 
-The row stays open at fast_cold. The fix this points to is a rep servo that settles within the
+With the skip, the 20 µA segment reads 0.84 dB at tt, −0.86 dB at slow_cold, −0.76 dB at
+slow_hot, 1.36 dB at fast_cold and 1.03 dB at fast_hot (CI run of 95a5bbb), so the row stays
+open at the two fast corners. The fix this points to is a rep servo that settles within the
 microsecond between the ramp and the first step without a faster small-signal loop, whose
 crossover must stay below the 400 kHz pole of the core's low-pass.
 
@@ -486,9 +488,11 @@ fast_hot in the CI run of 8dc3664). Four changes landed:
 - `int` rests at the driver's onset instead of at vdd. A replica of the driver at 2/5 width and
   a level shift set the gate of a pMOS clamp that sinks the linear pair's 0.06 µA, so `int`
   rests 0.33 V below vdd at tt with `vsh` at 6 mV, and a step no longer has to carry `int`
-  across the 0.35 to 0.5 V in which the driver is off. At fast_hot `vsh` rests at 32 mV and M11
-  leaks about 1 µA, so the drop at 10 nA is −2 mV there and the ac bench's resting resistance of
-  M10, a drop over a current of a few nA, means nothing at that corner.
+  across the 0.35 to 0.5 V in which the driver is off. With the clamp's level shift at 2 µm,
+  `vsh` rested at 32 mV at fast_hot, M11 leaked about 1 µA, the drop at 10 nA was −2 mV, and
+  the ac bench's resting resistance of M10 (a drop over a current of a few nA) read −2.07 kΩ.
+  At 8 µm (below) `vsh` rests at 9 mV, M11 leaks about 0.65 µA, and the bench reads 2.09 kΩ
+  there (CI run of 95a5bbb).
 - The release's tail went from 53 to 5.7 µA, with its pair twice as wide, for headroom under
   `in`: XNTR2 has 146 to 228 mV of margin.
 

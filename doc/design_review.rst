@@ -118,7 +118,7 @@ Review of the first circuit and of its revision
 
 The first circuit was reviewed from its netlists, operating points and failing waveforms, and
 the revision of the plan that followed was read once more by a reviewer who had no part in it.
-Each finding has a line here. Figures come from ``.ci/run`` on a clean clone of commit 8dc3664
+Each finding has a line here. Figures come from ``.ci/run`` on a clean clone of commit 95a5bbb
 (the core extracted from its layout, the other blocks as schematics) unless another run is
 named. Each open item is on the pending list.
 
@@ -137,11 +137,11 @@ named. Each open item is on the pending list.
      - Blocks bandwidth
      - Fixed, short of the budget at the fast corners. A servo holds one finger of M10 at
        the resistance of an rppd, with a test current mostly rising with absolute
-       temperature, and gives the replica its current. R10 at rest is 2.36 kΩ at tt,
-       2.64 to 2.66 kΩ at the slow corners (+12.7%) and 2.06 to 2.09 kΩ at the fast ones
+       temperature, and gives the replica its current. R10 at rest is 2.35 kΩ at tt,
+       2.62 to 2.65 kΩ at the slow corners (+12.6%) and 2.06 to 2.09 kΩ at the fast ones
        (−12.5%), against +13%/−10%; the process spread of the rppd and of M10 itself is
        what is left (pending ``ptat_replica``, with the attempts). Bandwidth is met at every
-       corner, worst 234.8 MHz at slow_hot, above the 190 MHz budget.
+       corner, worst 225.3 MHz at slow_hot, above the 190 MHz budget.
      - ac bench prints ``r10_rest_ohm``; rows bandwidth and transimpedance
    * - C2
      - The replica's source was `out` itself, so `vg` fell whenever `out` fell.
@@ -151,7 +151,7 @@ named. Each open item is on the pending list.
        the agc hold `rep` on `out` at rest (within 2 mV), so the resistor carries no DC
        there; the servo only sources, so at 2 mA, where M15 drives the replica, `rep` sits
        0.1 V above `out` (op at tt).
-     - core layout (LVS); noise row, met at every corner (worst 85.4 nA at slow_hot)
+     - core layout (LVS); noise row, met at every corner (worst 89.3 nA at fast_hot; 85.4 nA at slow_hot before the agc's comparator and mean path changed, CI of 8dc3664, the change's share not isolated)
    * - C3
      - M10 saturated in a 2 mA pulse at slow_hot and the trailing edge was 33% late.
      - Blocks pulse_width
@@ -164,7 +164,7 @@ named. Each open item is on the pending list.
      - M11's gate stopped at 0.43 V at slow_cold, so the core saturated at 2 mA.
      - Blocks the 2 mA end of the range
      - Fixed. A pMOS drives the divider from `int`, which starts at vdd, so the driver
-       starts off. The largest drop across M10 is 94.7 mV (slow_hot).
+       starts off. The largest drop across M10 is 95.0 mV (slow_hot).
      - project row agc_drop
    * - C5
      - The attack fired on a 10 nA to 20 µA step and overshot by 95 mV at slow_hot.
@@ -187,8 +187,8 @@ named. Each open item is on the pending list.
      - The lower corner reached 1.71 MHz at fast_cold.
      - Blocks the sub-MHz high-pass
      - Fixed. Every AGC tail is a copy of the PTAT reference, the hold capacitor is 3.5 pF
-       and the s2d's corner is 250 to 390 kHz; the lower corner is at most 0.95 MHz
-       (fast_cold).
+       and the s2d's corner is 250 to 390 kHz (CI of 8dc3664, s2d unchanged since); the lower
+       corner is at most 0.94 MHz (fast_cold).
      - project row lower_corner
    * - C8
      - The s2d's split tails were in triode and the largest noise source at slow_cold.
@@ -218,14 +218,15 @@ named. Each open item is on the pending list.
      - A uniformly slower AGC loop fails the function row.
      - Likely misses function
      - Confirmed: the hold capacitor at 1.75 times meets the lower corner and leaves the
-       20 µA segment short of compression at tt and fast_cold (see C5).
+       20 µA segment short of compression at fast_cold and fast_hot (see C5).
      - function row
    * - V2
      - A pMOS shunt driver would move the 2 mA lower corner to 4 to 7 MHz and start fully on.
      - Likely misses lower_corner and startup
      - Answered: the mean amplifier's tail is about 0.07 µA, so the 2 mA point's lower
-       corner is under 1 MHz, and `int` starts at vdd (driver off). That tail's slow slew
-       makes the boost carry large steps (design notes).
+       corner is under 1 MHz, and `int` starts at vdd (driver off) and then rests at the
+       driver's onset, held by a clamp. That tail's slow slew makes the boost, now gated on
+       `vsh`, carry large steps (design notes); settling stays open at slow_hot.
      - rows lower_corner, startup, settling
    * - V3
      - `hold` rests 0.12 to 0.14 V below vdd, so the inactive region ends at 3.16 µA.
@@ -241,5 +242,5 @@ named. Each open item is on the pending list.
    * - V5
      - R10 within ±10% is out of reach with an rppd reference.
      - Risk to bandwidth at slow_hot
-     - Confirmed: the servo to an rppd gives +12.7%/−12.5% (see C1); bandwidth is met.
+     - Confirmed: the servo to an rppd gives +12.6%/−12.5% (see C1); bandwidth is met.
      - ac bench prints ``r10_rest_ohm``
