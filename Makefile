@@ -10,7 +10,7 @@ READY := $(VENV)/installed
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: typical test poles crossings layout layout-png ci clean
+.PHONY: typical test poles curves crossings layout layout-png ci clean
 
 # Python packages that the measurements and their tests import, in a virtual environment,
 # since a system Python may refuse pip installs
@@ -35,6 +35,12 @@ test: $(READY)
 poles: layout
 	signoff sim $(CONFIG) poles --corner tt --samples 0
 	signoff sim $(CONFIG) poles --corner slow_cold --samples 0
+
+# The datasheet's curves at tt, drawn into doc/ (no row reads the bench, so signoff run skips it)
+CURVES := build/curves
+curves: $(READY) layout
+	signoff sim $(CONFIG) curves --corner tt --samples 0 --out $(CURVES)
+	$(PYTHON) doc/plots/curves.py $(CURVES)/spec/curves/tt doc
 
 # The shortest benches of each block at the crossings of the specification's ranges, outside CI
 CROSSINGS := x_slow_cold_fast_passives,x_slow_hot_fast_passives,x_fast_cold_slow_passives,x_fast_hot_slow_passives,x_fast_hot_low_supply,x_slow_cold_high_supply,x_sf_cold,x_sf_hot,x_fs_cold,x_fs_hot
