@@ -10,7 +10,7 @@ READY := $(VENV)/installed
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: typical test poles crossings layout layout-png ci clean
+.PHONY: typical test poles pulse-plot sensitivity crossings layout layout-png ci clean
 
 # Python packages that the measurements and their tests import, in a virtual environment,
 # since a system Python may refuse pip installs
@@ -35,6 +35,20 @@ test: $(READY)
 poles: layout
 	signoff sim $(CONFIG) poles --corner tt --samples 0
 	signoff sim $(CONFIG) poles --corner slow_cold --samples 0
+
+# The datasheet's pulse train at tt, input and output overlaid
+PULSE_RUN ?= build/pulse_plot
+pulse-plot: $(READY) layout
+	signoff sim $(CONFIG) pulse --corner tt --samples 0 --out $(PULSE_RUN)
+	$(PYTHON) doc/plots/pulse.py $(PULSE_RUN)/spec/pulse/tt/pulse.txt doc/pulse_train.png
+
+# Sensitivity at 155.52 Mb/s for a bit error ratio of 1e-12, and the PRBS-7 eye, at tt
+# (no row reads the bench, so signoff run skips it)
+SENSITIVITY_RUN ?= build/sensitivity
+sensitivity: $(READY) layout
+	signoff sim $(CONFIG) sensitivity --corner tt --samples 0 --out $(SENSITIVITY_RUN)
+	$(PYTHON) benches/sensitivity.py --dir $(SENSITIVITY_RUN)/spec/sensitivity/tt
+	$(PYTHON) doc/plots/eye.py $(SENSITIVITY_RUN)/spec/sensitivity/tt doc/eye_prbs7.png
 
 # The shortest benches of each block at the crossings of the specification's ranges, outside CI
 CROSSINGS := x_slow_cold_fast_passives,x_slow_hot_fast_passives,x_fast_cold_slow_passives,x_fast_hot_slow_passives,x_fast_hot_low_supply,x_slow_cold_high_supply,x_sf_cold,x_sf_hot,x_fs_cold,x_fs_hot
