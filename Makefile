@@ -10,7 +10,7 @@ READY := $(VENV)/installed
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: typical test poles curves pulse-plot sensitivity crossings layout layout-png ci clean
+.PHONY: typical test poles curves pulse-plot sensitivity model-records crossings layout layout-png ci clean
 
 # Python packages that the measurements and their tests import, in a virtual environment,
 # since a system Python may refuse pip installs
@@ -55,6 +55,13 @@ sensitivity: $(READY) layout
 	signoff sim $(CONFIG) sensitivity --corner tt --samples 0 --out $(SENSITIVITY_RUN)
 	$(PYTHON) benches/sensitivity.py --dir $(SENSITIVITY_RUN)/spec/sensitivity/tt
 	$(PYTHON) doc/plots/eye.py $(SENSITIVITY_RUN)/spec/sensitivity/tt doc/eye_prbs7.png
+
+# The model bench at every corner, then its models past CI's range (10 nA to 15 mA): the records
+# table and the transimpedance plot in doc/. A corner that fails is recorded as failed.
+MODEL_RUN ?= build/model
+model-records: $(READY) layout
+	-signoff sim $(CONFIG) model --corner tt,slow_cold,slow_hot,fast_cold,fast_hot --samples 0 -j 5 --out $(MODEL_RUN)
+	$(PYTHON) model/records.py $(MODEL_RUN)/spec/model doc --source "make model-records on commit $$(git rev-parse --short HEAD)"
 
 # The shortest benches of each block at the crossings of the specification's ranges, outside CI
 CROSSINGS := x_slow_cold_fast_passives,x_slow_hot_fast_passives,x_fast_cold_slow_passives,x_fast_hot_slow_passives,x_fast_hot_low_supply,x_slow_cold_high_supply,x_sf_cold,x_sf_hot,x_fs_cold,x_fs_hot

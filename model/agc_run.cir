@@ -21,16 +21,24 @@ XR2 shg 0 0 rppd w=0.5u l=20u
 .control
 set num_threads=1
 
-* the agc's conductance at in, at 10 MHz, at the rest point (in moves, out held)
+* the agc's admittances at in, at 10 MHz, at the rest point: in moving with out held, then out
+* moving with in held; the model joins them with the core's gain
+op
 alter vinrest ac = @in_rest_ac@
 alter vdrop ac = 1
-op
 ac lin 1 10e6 10e6
-let gagc = real(i(vsense))
-echo "$&gagc" > agc_load.txt
-destroy all
+let yre = real(i(vsense))
+let yim = imag(i(vsense))
+echo "$&yre $&yim" > agc_load.txt
+alter vinrest ac = @out_only_inrest_ac@
+alter vdrop ac = -1
+ac lin 1 10e6 10e6
+let yre = real(i(vsense))
+let yim = imag(i(vsense))
+echo "$&yre $&yim" >> agc_load.txt
 alter vinrest ac = 0
 alter vdrop ac = 0
+destroy all
 
 * the regulated gate-source voltage and vsh against the drop
 dc vdrop -0.02 0.2 0.0002

@@ -19,11 +19,12 @@ CURRENTS = [10 ** (-8 + 0.25 * step) for step in range(22)] + [2e-3]
 CORE_CURRENTS = [1e-7, 3.16e-7, 1e-6, 3.16e-6, 1e-5, 2e-5, 4e-5, 7e-5, 1e-4, 1.5e-4,
                  2.2e-4, 3.2e-4, 4.6e-4, 7e-4, 1e-3]
 SHUNT_VSH = [0.30, 0.34, 0.38, 0.42, 0.46, 0.50, 0.54, 0.58, 0.62, 0.66]
+LEAK_VSH = [0.0, 0.01, 0.02, 0.04, 0.08, 0.12, 0.16, 0.2, 0.25, 0.3]
 
 # Parameters in the order of the Verilog-A model
 MODEL_PARAMETERS = ["in_rest", "in_share", "ispec", "vt", "n", "theta", "body", "a0", "gc", "vtg",
                     "wg", "qg", "iout", "vgs0", "dvreg", "vreg", "wreg", "stop", "vtop", "wtop",
-                    "gmean", "vmean", "wmean", "early", "iknee", "gagc"]
+                    "gmean", "vmean", "wmean", "ileak", "early", "iknee", "gagc"]
 
 
 def environment():
@@ -79,7 +80,7 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     temp = float(env["SIGNOFF_TEMP"])
     header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
-    clear(folder, "core.txt", "shunt.txt", "agc.txt", "agc_load.txt", "tia.txt", "model.txt")
+    clear(folder, "core.txt", "shunt.txt", "leak.txt", "agc.txt", "agc_load.txt", "tia.txt", "model.txt")
 
     # Block run 1, the core alone: M10, the cascade's gain, the shunt
     top = vdd - 0.05
@@ -88,10 +89,12 @@ def main():
         "vg_list": " ".join(f"{value:g}" for value in vg_list),
         "current_list": " ".join(f"{value:g}" for value in CORE_CURRENTS),
         "vg_top": f"{top:.4f}",
-        "vsh_list": " ".join(f"{value:g}" for value in SHUNT_VSH)})
+        "vsh_list": " ".join(f"{value:g}" for value in SHUNT_VSH),
+        "leak_list": " ".join(f"{value:g}" for value in LEAK_VSH)})
     simulate(folder, "core", "model: core block run", [header, netlist], body)
     core = table(folder, "core.txt", fit.CORE_COLUMNS, least=12)
     shunt = table(folder, "shunt.txt", fit.CORE_COLUMNS, least=4)
+    leak = table(folder, "leak.txt", fit.CORE_COLUMNS, least=len(LEAK_VSH))
 
     # The core's rest levels: in at the least light, and the gain at vg's top
     rest = core["iph"] == np.min(core["iph"])
@@ -102,13 +105,18 @@ def main():
 
     # Block run 2, the agc and its bias: the peak path's law, the mean path's, its load on in
     body = fill("agc_run.cir", {"in_rest": f"{in_rest:.6f}", "in_share": f"{in_share:.6f}",
-                                "in_rest_ac": f"{1 - in_share:.6f}"})
+                                "in_rest_ac": f"{1 - in_share:.6f}", "out_only_inrest_ac": f"{in_share:.6f}"})
     simulate(folder, "agc", "model: agc block run", [header, netlist], body)
     agc = table(folder, "agc.txt", fit.AGC_COLUMNS, header=True, least=100)
-    load = table(folder, "agc_load.txt", ["gagc"], least=1)
-    agc_load = float(load["gagc"][0])
+    load = table(folder, "agc_load.txt", ["real", "imaginary"], least=2)
+    admittance_in = complex(load["real"][0], load["imaginary"][0])
+    admittance_out = complex(load["real"][1], load["imaginary"][1])
 
-    parameters = fit.fit_all(core, shunt, agc, in_rest, in_share, agc_load, temp)
+    parameters = fit.fit_all(core, shunt, leak, agc, in_rest, in_share, 0.0, temp)
+
+    # The agc's load on in with out moving against it by the cascade's gain at rest
+    rest_gain = float(fit.core_gain(parameters, parameters["vgs0"], 0.0))
+    parameters["gagc"] = (admittance_in - rest_gain * admittance_out).real
     with open(os.path.join(folder, "parameters.txt"), "w") as handle:
         for name in MODEL_PARAMETERS:
             handle.write(f"{name} = {parameters[name]:.9g}\n")
@@ -135,7 +143,14 @@ def main():
         raise fit.FitError("model and transistor sweeps cover different currents")
     errors, worst, where = fit.compare(transistors["iph"], transistors["zt"], model["zt"])
 
+    # The Python form of the model's equations, which gives its linear range, must match the model
     ut = fit.thermal_voltage(temp)
+    mirror = [fit.transimpedance(parameters, current, ut) for current in CURRENTS]
+    _, mirror_error, mirror_where = fit.compare(CURRENTS, model["zt"], mirror)
+    if mirror_error > 0.05:
+        raise fit.FitError(f"the Verilog-A model and the fit's equations differ by {mirror_error:.3f} dB "
+                           f"at {mirror_where:.3g} A")
+
     r0 = 1 / fit.m10_conductances(parameters, parameters["vgs0"], 0.0, in_rest, ut)[1]
     for current, measured, modelled, error in zip(transistors["iph"], transistors["zt"], model["zt"], errors):
         print(f"point {current:.3e} A: transistors {20 * np.log10(measured):.2f} dBOhm, "
@@ -146,7 +161,7 @@ def main():
     print(f"a0_rest = {float(fit.core_gain(parameters, parameters['vgs0'], 0.0)):.6g}")
     print(f"vreg_mv = {1e3 * parameters['vreg']:.6g}")
     print(f"vmean_mv = {1e3 * parameters['vmean']:.6g}")
-    print(f"inactive_top_ua = {1e6 * fit.inactive_top(parameters, ut):.6g}")
+    print(f"linear_top_ua = {1e6 * fit.linear_top(parameters, ut):.6g}")
     print(f"worst_current_ua = {1e6 * where:.6g}")
     print(f"max_error_db = {worst:.6g}")
 

@@ -36,8 +36,19 @@ foreach vgnow @vg_list@
   end
 end
 
-* the shunt at vg's top
+* the shunt's leak at 10 uA, where M10 at vg's top carries the rest with a small drop
 alter vvg dc = @vg_top@
+alter iph dc = 1e-5
+foreach vshnow @leak_list@
+  alter vvsh dc = $vshnow
+  op
+  let i10 = -i(vfb)
+  let irep = -i(vrep)
+  echo "@vg_top@ 1e-5 $&v(in) $&v(out) $&i10 $&irep 0 0 0 $vshnow" >> leak.txt
+  destroy op1
+end
+
+* the shunt at vg's top
 foreach inow 0.5e-3 2e-3
   alter iph dc = $inow
   foreach vshnow @vsh_list@

@@ -96,8 +96,8 @@ def regulated_vgs(p, drop):
 
 
 def shunt_current(p, drop):
-    """The mean path's share: M11 takes the excess of the drop over the mean threshold."""
-    return p["gmean"] * p["wmean"] * _softplus((drop - p["vmean"]) / p["wmean"])
+    """The mean path's share: M11 takes the excess of the drop over the mean threshold, and leaks."""
+    return p["ileak"] + p["gmean"] * p["wmean"] * _softplus((drop - p["vmean"]) / p["wmean"])
 
 
 def shunt_conductance(p, ishunt):
@@ -208,30 +208,54 @@ def fit_regulation(agc):
     return fitted
 
 
-def fit_mean(agc, shunt):
-    """The mean path's law: M11's current against the drop, the agc run's vsh through M11's law."""
+def shunt_law(shunt, leak):
+    """M11's current against vsh: the leak points at 10 uA, then the shunt points at the most light
+    where M11 carries more than 1 uA (below that their difference of two large currents is noise)."""
     largest = shunt["iph"] == np.max(shunt["iph"])
-    ishunt = (shunt["iph"] - shunt["i10"])[largest]
-    order = np.argsort(shunt["vsh"][largest])
-    law_vsh, law_current = shunt["vsh"][largest][order], ishunt[order]
-    keep = (law_current > 1e-7) & (shunt["i10"][largest][order] > 0)
-    law_vsh, law_current = law_vsh[keep], law_current[keep]
-    if len(law_vsh) < 3 or np.any(np.diff(law_current) <= 0):
+    high = (shunt["iph"] - shunt["i10"])[largest]
+    high_vsh = shunt["vsh"][largest]
+    use = (high > 1e-6) & (shunt["i10"][largest] > 0) & (high_vsh > np.max(leak["vsh"]))
+    vsh = np.concatenate([leak["vsh"], high_vsh[use]])
+    current = np.concatenate([leak["iph"] - leak["i10"], high[use]])
+    order = np.argsort(vsh)
+    vsh, current = vsh[order], current[order]
+    if len(vsh) < 5 or np.any(current <= 0) or np.any(np.diff(current) < -0.02 * current[1:]) \
+            or current[-1] < 100 * current[0]:
         raise FitError("mean path: M11's current does not rise with vsh in the core run")
+    return vsh, np.maximum.accumulate(current)
+
+
+def fit_mean(agc, shunt, leak):
+    """The mean path's law: M11's current against the drop, the agc run's vsh through M11's law."""
+    law_vsh, law_current = shunt_law(shunt, leak)
+
+    def through_m11(vsh):
+        return np.exp(np.interp(vsh, law_vsh, np.log(law_current)))
+
+    rest = np.abs(agc["drop"]) < 1e-4
+    if not np.any(rest):
+        raise FitError("mean path: the agc run has no point at zero drop")
+    ileak = float(through_m11(np.median(agc["vsh"][rest])))
 
     inside = (agc["vsh"] >= law_vsh[0]) & (agc["vsh"] <= law_vsh[-1])
-    if np.count_nonzero(inside) < 3:
-        raise FitError("mean path: the agc run's vsh never reaches M11's working range")
     drop = agc["drop"][inside]
-    current = np.exp(np.interp(agc["vsh"][inside], law_vsh, np.log(law_current)))
+    excess = through_m11(agc["vsh"][inside]) - ileak
+    inside = excess > max(10 * ileak, 1e-5)
+    if np.count_nonzero(inside) < 3:
+        raise FitError("mean path: the agc run's vsh never turns M11 on")
+    drop, excess = drop[inside], excess[inside]
 
     def params(x):
-        return {"gmean": math.exp(x[0]), "vmean": x[1], "wmean": abs(x[2])}
+        return {"gmean": math.exp(x[0]), "vmean": x[1], "wmean": abs(x[2]), "ileak": ileak}
 
     def residual(x):
-        return np.log(shunt_current(params(x), drop) / current)
+        # relative above 0.1 mA, where the shunt carries the light, absolute below it
+        return (shunt_current(params(x), drop) - ileak - excess) / (excess + 1e-4)
 
-    start = [math.log(0.1), float(drop[0]), 0.002]
+    # start from the line through a tenth of the largest current and the largest
+    low, high = np.argmin(np.abs(excess - 0.1 * np.max(excess))), np.argmax(excess)
+    slope = (excess[high] - excess[low]) / max(drop[high] - drop[low], 1e-5)
+    start = [math.log(max(slope, 1e-3)), float(drop[low]), 5e-4]
     x, error = _fit(residual, start, "mean path")
     fitted = params(x)
     fitted["mean_rms_pct"] = 100 * float(np.sqrt(np.mean(error ** 2)))
@@ -269,26 +293,26 @@ def transimpedance(p, iph, ut):
     return 1.0 / (gf + (gr + gshunt + p["gagc"]) / gain)
 
 
-def inactive_top(p, ut, rise=5e-3):
-    """The model's top of the inactive region: M10's gate-source voltage 5 mV above its rest."""
-    rest = regulated_vgs(p, operating_point(p, 1e-8, ut))
+def linear_top(p, ut, compression_db=1.0):
+    """The model's linear range: the DC photocurrent at which its transimpedance has fallen 1 dB."""
+    rest = transimpedance(p, 1e-8, ut)
 
     def excess(log_current):
-        return regulated_vgs(p, operating_point(p, 10 ** log_current, ut)) - rest - rise
+        return 20 * math.log10(transimpedance(p, 10 ** log_current, ut) / rest) + compression_db
 
-    if excess(-8) >= 0 or excess(-2.7) <= 0:
-        raise FitError("model: M10's gate-source voltage does not rise by 5 mV between 10 nA and 2 mA")
+    if excess(-8) <= 0 or excess(-2.7) >= 0:
+        raise FitError("model: the transimpedance does not fall by 1 dB between 10 nA and 2 mA")
     return 10 ** brentq(excess, -8, -2.7, xtol=1e-6)
 
 
-def fit_all(core, shunt, agc, in_rest, in_share, agc_load, temp_c):
+def fit_all(core, shunt, leak, agc, in_rest, in_share, agc_load, temp_c):
     ut = thermal_voltage(temp_c)
     p = {"in_rest": in_rest, "in_share": in_share, "gagc": agc_load}
     p.update(fit_m10(core, in_rest, ut))
     p.update(fit_gain(core, shunt))
     p.update(fit_shunt(shunt))
     p.update(fit_regulation(agc))
-    p.update(fit_mean(agc, shunt))
+    p.update(fit_mean(agc, shunt, leak))
     return p
 
 

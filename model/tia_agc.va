@@ -37,6 +37,7 @@ module tia_agc(in, out);
     parameter real gmean = 1;
     parameter real vmean = 0.085;
     parameter real wmean = 0.001;
+    parameter real ileak = 0;
     parameter real early = 1;
     parameter real iknee = 1e-3;
 
@@ -97,7 +98,7 @@ module tia_agc(in, out);
             gate = regulated(drop, vgs0, dvreg, vreg, wreg, stop, vtop, wtop);
             vo = in_rest - (1 - in_share) * drop;
             if (channel(gate, drop, vo, ut, ispec, vt, n, theta, body, in_rest)
-                + gmean * wmean * softplus((drop - vmean) / wmean) > light)
+                + ileak + gmean * wmean * softplus((drop - vmean) / wmean) > light)
                 high = drop;
             else
                 low = drop;
@@ -116,7 +117,7 @@ module tia_agc(in, out);
 
         // cascade gain, shunt conductance, and the loop's transimpedance
         gain = a0 / pow(1 + gc * softplus((gate - drop - vtg) / wg), qg) / (1 + max(i10, 0) / iout);
-        ishunt = gmean * wmean * softplus((drop - vmean) / wmean);
+        ishunt = ileak + gmean * wmean * softplus((drop - vmean) / wmean);
         zt = 1 / (gf + (gr + ishunt / (early * sqrt(1 + ishunt / iknee)) + gagc) / gain);
 
         // in at its level, out at its DC level less the signal through zt

@@ -17,7 +17,7 @@ TRUTH = {
     "ispec": 2.0e-5, "vt": 0.33, "n": 1.08, "theta": -0.25, "body": 0.1, "out_rest": 0.604,
     "a0": 15.9, "gc": 0.011, "vtg": 0.32, "wg": 0.041, "qg": 27.8, "iout": 1e-3,
     "vgs0": 0.349, "dvreg": 0.16, "vreg": 0.034, "wreg": 0.003, "stop": 1.2, "vtop": 0.045, "wtop": 0.01,
-    "gmean": 3.0, "vmean": 0.085, "wmean": 0.0004, "early": 0.85, "iknee": 1e-3,
+    "gmean": 3.0, "vmean": 0.085, "wmean": 0.0004, "ileak": 2e-8, "early": 0.85, "iknee": 1e-3,
 }
 
 
@@ -34,6 +34,15 @@ def core_run(truth):
             "gain": gain, "zt": zeros, "gin": zeros, "vsh": zeros}
 
 
+def leak_run(truth):
+    vsh = np.array([-0.05, 0.0, 0.05, 0.1, 0.15, 0.2, 0.25])
+    ishunt = 1e-5 * np.exp((vsh - 0.30) / 0.05)
+    i10 = 1e-5 - ishunt
+    return {"vg": np.full_like(vsh, 1.15), "iph": np.full_like(vsh, 1e-5), "vin": np.full_like(vsh, 0.605),
+            "vout": np.full_like(vsh, 0.60), "i10": i10, "irep": np.zeros_like(vsh),
+            "gain": np.zeros_like(vsh), "zt": np.zeros_like(vsh), "gin": np.zeros_like(vsh), "vsh": vsh}
+
+
 def shunt_run(truth):
     vsh = np.linspace(0.30, 0.58, 8)
     ishunt = 1e-5 * np.exp((vsh - 0.30) / 0.05)
@@ -48,8 +57,8 @@ def agc_run(truth):
     drop = np.linspace(-0.01, 0.2, 1051)
     vgs = fit.regulated_vgs(truth, drop)
     ishunt = fit.shunt_current(truth, drop)
-    # vsh that makes M11 carry that current under the shunt run's law
-    vsh = 0.30 + 0.05 * np.log(np.maximum(ishunt, 1e-30) / 1e-5)
+    # vsh that makes M11 carry that current under the leak and shunt runs' law
+    vsh = 0.30 + 0.05 * np.log(ishunt / 1e-5)
     return {"sweep": drop, "drop": drop, "vgs": vgs, "vsh": vsh, "shg": 0.9 * vsh, "rep": np.zeros_like(drop)}
 
 
@@ -81,13 +90,14 @@ def test_regulation_fit_finds_the_peak_path():
 
 
 def test_mean_fit_finds_the_shunt_share():
-    fitted = fit.fit_mean(agc_run(TRUTH), shunt_run(TRUTH))
+    fitted = fit.fit_mean(agc_run(TRUTH), shunt_run(TRUTH), leak_run(TRUTH))
+    close(fitted, "ileak", share=0.01)
     close(fitted, "vmean", share=0.01)
     close(fitted, "gmean", share=0.1)
 
 
 def test_whole_fit_reproduces_the_transimpedance():
-    fitted = fit.fit_all(core_run(TRUTH), shunt_run(TRUTH), agc_run(TRUTH), TRUTH["in_rest"],
+    fitted = fit.fit_all(core_run(TRUTH), shunt_run(TRUTH), leak_run(TRUTH), agc_run(TRUTH), TRUTH["in_rest"],
                          TRUTH["in_share"], TRUTH["gagc"], 27)
     currents = np.logspace(-8, np.log10(2e-3), 12)
     truth = [fit.transimpedance(TRUTH, current, UT) for current in currents]
@@ -126,10 +136,13 @@ def test_worst_point_is_found_in_either_order():
     assert worst == pytest.approx(6.02, abs=0.01) and where == 1e-4
 
 
-def test_shifted_threshold_moves_the_knee():
+def test_shifted_threshold_moves_the_linear_range():
     low = dict(TRUTH, vreg=TRUTH["vreg"] / 4)
-    assert fit.inactive_top(low, UT) < 0.5 * fit.inactive_top(TRUTH, UT)
-    assert 3e-6 < fit.inactive_top(TRUTH, UT) < 3e-5
+    assert fit.linear_top(low, UT) < 0.5 * fit.linear_top(TRUTH, UT)
+    top = fit.linear_top(TRUTH, UT)
+    assert 3e-6 < top < 3e-5
+    assert 20 * np.log10(fit.transimpedance(TRUTH, top, UT) / fit.transimpedance(TRUTH, 1e-8, UT)) == \
+        pytest.approx(-1.0, abs=0.01)
 
 
 # Missing or garbled input fails
