@@ -544,3 +544,46 @@ fell from 237 to 187 MHz and the function deck broke); then, for the sources at 
 bench at slow_hot on op decks of the schematic core), 120/1 µm (−78 mV), 240/0.5 µm (−76 mV),
 and 240/1 µm with the servo's mirror matched (−72 mV with the core extracted, kept for the
 margin at rest).
+
+The Verilog-A model against the transistors
+-------------------------------------------
+
+The model (``model/tia_agc.va``) puts the core and the AGC into a few laws whose parameters
+come from two block runs at the same corner. The core run holds `vg`, `vsh` and `vgp` with
+bench sources and gives M10 as an EKV channel, the cascade's gain at 10 MHz against the
+gain-control devices' gate, and M11's current and output conductance. The agc run applies the
+drop across M10 with bench sources, loads `vg`, `rep` and `vsh` as the core does (the replica,
+the low-pass resistor, the divider), and gives the regulated gate-source voltage of M10 and
+`vsh` against the drop, and the agc's own admittance at `in`. The first fits missed in four
+places, each found by comparing the model bench's two sweeps (``signoff sim`` of the model
+bench at tt, then at all five corners, on the working tree).
+
+- The cascade's gain fitted against M10's gate-source voltage left 17% rms. The gain-control
+  devices have their sources at the stages' common level, which sits near `in`, not `out`, so a
+  large drop moved the fit's variable without moving the devices. Fitted against `vg` − `in`,
+  and only where the drop stays under 0.1 V and M10 carries under 0.4 mA as in use, it leaves
+  2 to 4%.
+- With `rep` held on `out` in the agc run, `vg`'s top came out 65 mV low at tt. The rep servo
+  only sources, so in bright light `rep` rides up to 0.1 V above `out` in the whole circuit.
+  The agc run now gives `rep` the core's 50 kΩ low-pass resistor to `out` and lets it float.
+- With `in` held at its rest level, M10's gate-source voltage at 2 mA came out 27 mV high and
+  the model read 1.6 dB low in the both-active region. In the closed loop `in` rises by the drop
+  over one plus the cascade's gain (17 mV at 2 mA at tt), and `vg`'s top is set against vdd,
+  not against `out`. The agc run now moves `in` by that share of the drop, and the model's
+  `out` follows the same rule. The both-active error fell to −0.5 dB.
+- At fast_hot M11 leaks 0.66 µA at rest, which the first shunt law (zero below the mean
+  threshold) left out. M10's drop was then 1.6 mV too large at 3 µA, and the model's 1 dB
+  point fell to 5.2 µA against the transistors' 6.9 µA. The core run now also steps `vsh`
+  from 0 to 0.3 V at 10 µA, and the leak at the agc's resting `vsh` is part of the law
+  (model's 1 dB point 5.7 µA).
+
+The first form of the project's row on the model read the photocurrent at which the model's
+gate-source voltage of M10 had risen 5 mV. It gave 3.9 µA at fast_hot, where the transistors'
+sweep keeps 5.62 µA inactive, because the fitted regulation law is 2 to 4 mV rms off near its
+onset, which a 5 mV criterion cannot resolve. A weighting of the fit toward the onset did not
+change it. The row now reads the model's 1 dB compression point (model_linear_top), which
+the regulation law's error moves by a few percent.
+
+What is left at rest is 0.4 to 0.6 dB high at every corner. The core run does not see the agc's
+DC current into `out` (about 14 µA at tt), which moves the core's trip by about 4 mV and M10's
+resting gate-source voltage by 1.4 mV, nor the agc's small load on `out`.

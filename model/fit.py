@@ -184,11 +184,9 @@ def fit_shunt(shunt):
 def fit_regulation(agc):
     """The peak path's law: M10's gate-source voltage against the drop, from the agc run."""
     drop, vgs = agc["drop"], agc["vgs"]
-    use = drop > -1e-3
-    if np.count_nonzero(use) < 20:
+    if len(drop) < 20:
         raise FitError("regulation: fewer than 20 points in the agc run")
-    drop, vgs = drop[use], vgs[use]
-    vgs0 = float(np.median(vgs[drop < 0.005]))
+    vgs0 = float(vgs[np.argmin(drop)])
     rise = vgs - vgs0
     if np.max(rise) < 0.05:
         raise FitError("regulation: M10's gate-source voltage never rises with the drop")
@@ -264,6 +262,8 @@ def fit_mean(agc, shunt, leak):
 
 # The model's law, as in the Verilog-A model
 
+DROP_RANGE = (-0.2, 0.6)
+
 def core_out(p, drop):
     """out falls by the drop while in rises by its share of it."""
     return p["in_rest"] - (1 - p["in_share"]) * drop
@@ -275,7 +275,7 @@ def operating_point(p, iph, ut):
         vgs = regulated_vgs(p, drop)
         return m10_current(p, vgs, drop, core_out(p, drop), ut) + shunt_current(p, drop) - iph
 
-    low, high = -0.02, 0.4
+    low, high = DROP_RANGE
     if excess(low) > 0 or excess(high) < 0:
         raise FitError(f"model: no operating point at {iph:.3g} A")
     return brentq(excess, low, high, xtol=1e-9, rtol=1e-12)
@@ -294,15 +294,20 @@ def transimpedance(p, iph, ut):
 
 
 def linear_top(p, ut, compression_db=1.0):
-    """The model's linear range: the DC photocurrent at which its transimpedance has fallen 1 dB."""
+    """The model's linear range: the DC photocurrent at which its transimpedance has fallen 1 dB.
+
+    Where it has fallen that far already at 10 nA the range is given as 10 nA, and where it
+    never falls that far it is given as 2 mA, the ends of the specification's range."""
     rest = transimpedance(p, 1e-8, ut)
 
     def excess(log_current):
         return 20 * math.log10(transimpedance(p, 10 ** log_current, ut) / rest) + compression_db
 
-    if excess(-8) <= 0 or excess(-2.7) >= 0:
-        raise FitError("model: the transimpedance does not fall by 1 dB between 10 nA and 2 mA")
-    return 10 ** brentq(excess, -8, -2.7, xtol=1e-6)
+    if excess(math.log10(2e-8)) <= 0:
+        return 1e-8
+    if excess(math.log10(2e-3)) >= 0:
+        return 2e-3
+    return 10 ** brentq(excess, -8, math.log10(2e-3), xtol=1e-6)
 
 
 def fit_all(core, shunt, leak, agc, in_rest, in_share, agc_load, temp_c):

@@ -91,8 +91,8 @@ module tia_agc(in, out);
         light = V(level);
 
         // drop across M10: M10 and the shunt together carry the light, by bisection
-        low = -0.02;
-        high = 0.4;
+        low = -0.2;
+        high = 0.6;
         for (k = 0; k < 60; k = k + 1) begin
             drop = 0.5 * (low + high);
             gate = regulated(drop, vgs0, dvreg, vreg, wreg, stop, vtop, wtop);

@@ -181,3 +181,10 @@ def test_unequal_sweeps_fail():
         fit.compare([1e-8, 1e-7], [1000, 1000], [1000])
     with pytest.raises(fit.FitError):
         fit.compare([1e-8, 1e-7], [1000, 1000], [1000, -5])
+
+
+def test_linear_range_reads_the_ends_of_the_sweep(monkeypatch):
+    monkeypatch.setattr(fit, "transimpedance", lambda p, current, ut: 2000.0)
+    assert fit.linear_top(TRUTH, UT) == 2e-3
+    monkeypatch.setattr(fit, "transimpedance", lambda p, current, ut: 2000.0 * (1e-8 / current) ** 0.5)
+    assert fit.linear_top(TRUTH, UT) == 1e-8

@@ -127,9 +127,11 @@ The project needs:
 - ngspice with the OSDI models of the kit, and the IHP SG13G2 kit under `$PDK_ROOT`
   (`/opt/pdk` by default).
 - KLayout, which runs the kit's PCells to draw the core.
-- python3 with venv, make and patch (`.ci/run` installs them). numpy, scipy and pytest go into a
-  virtual environment under `build/venv`, which `make test`, `make typical` and `.ci/run` set up
-  and put first on the PATH, since a system Python may refuse pip installs.
+- OpenVAF (`openvaf`), which compiles the Verilog-A model for ngspice inside the model bench.
+- python3 with venv, make and patch (`.ci/run` installs them). numpy, scipy, pytest and
+  matplotlib go into a virtual environment under `build/venv`, which `make test`,
+  `make typical` and `.ci/run` set up and put first on the PATH, since a system Python may
+  refuse pip installs.
 
 ## Commands
 
@@ -144,16 +146,29 @@ On a fresh machine:
 prints each core stage's pole at tt and slow_cold, and `make layout-png` redraws the picture of
 the layout.
 
+The datasheet's curves and records are make targets outside CI, each run at tt unless named:
+
+    make curves          # transimpedance and loop gain at a point of each region, input noise
+    make pulse-plot      # the 2 mA pulse train, input and output overlaid
+    make sensitivity     # output noise and PRBS-7 eye at 155.52 Mb/s, sensitivity for 1e-12
+    make model-records   # the model bench at every corner, then the model to 15 mA
+
 ## Where things are
 
 - `design/`: one SPICE subcircuit a block, with the reason for each size beside the device.
 - `layout/`: the core's layout script and the script that draws its picture.
+- `model/`: the Verilog-A model `tia_agc.va`, the model bench (`bench.py`, with the block runs'
+  and sweeps' deck bodies), the fit and comparison code `fit.py`, and `records.py` for the
+  records past CI's range.
 - `benches/`: one ngspice deck a bench (ac, loop, noise, pulse, settle, power, function,
-  startup, saturation, poles, and core_loop for the drawn core) and the Python measurements
-  run after pulse, settle and function.
+  startup, saturation, poles, curves, sensitivity, and core_loop for the drawn core) and the
+  Python measurements run after pulse, settle, function and sensitivity.
 - `crossings/`: the configuration of the crossings of the specification's ranges and the script
   that tabulates them (`make crossings`, outside CI); `doc/crossings.rst` records the last run.
-- `tests/`: pytest tests of the measurements, their input cases, and the planted faults.
+- `tests/`: pytest tests of the measurements and of the model's fit, their input cases, and the
+  planted faults.
+- `doc/datasheet.rst`: the datasheet, with its plots and the tables that `doc/datasheet_table.py`
+  and `model/records.py` generate; the plot scripts are under `doc/plots/`.
 - `signoff/`: the configurations `tia.toml` and `tia_core.toml`, the copies of the locked limits,
   and the pending list.
 - `doc/design_review.rst`: the project's review table, one line for each finding of the
