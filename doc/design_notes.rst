@@ -587,3 +587,15 @@ the regulation law's error moves by a few percent.
 What is left at rest is 0.4 to 0.6 dB high at every corner. The core run does not see the agc's
 DC current into `out` (about 14 µA at tt), which moves the core's trip by about 4 mV and M10's
 resting gate-source voltage by 1.4 mV, nor the agc's small load on `out`.
+
+In the first CI run with the model (commit afb84b4, clean clone), the planted fault
+regulation_threshold_slip made the model bench stop at fast_hot with "no operating point at
+10 nA" instead of a figure, and a crash is no catch. With the threshold 26 mV lower, the agc
+run's regulation began below zero drop, where the fit saw no flat rest, so it put the law's
+centre at −45 mV and its rest at −2.9 V. The regulation law is now fitted over the whole sweep
+from −20 mV, M10's drop is solved over −0.2 to 0.6 V, and the linear range is read as 10 nA or
+2 mA where it lies outside the sweep. The fault then reads 0.89 µA at tt and 1.64 µA at
+fast_hot (``signoff sim`` on a patched copy). The whole sweep also gives the fit the slight
+rise of M10's resting gate-source voltage below zero drop, which moved the model's resting
+resistance at tt from 2.41 to 2.36 kΩ, against 2.35 kΩ from the transistors' sweep, and the
+largest error over the corners from 0.64 to 0.52 dB.
