@@ -172,7 +172,8 @@ Sensitivity at 155.52 Mb/s
 --------------------------
 
 For a bit error ratio of 10⁻¹² the eye opening must be 2Q = 14.06 times the rms output noise.
-The noise comes from ``.noise`` because ngspice's devices are silent in a transient. At tt and
+The noise comes from ``.noise`` because ngspice's devices are silent in a transient. From
+``make sensitivity`` at tt and
 the dark operating point the output noise of ``outp`` − ``outn`` from 10 kHz to 10 GHz is
 0.970 mV rms. A PRBS-7 transient at 155.52 Mb/s of 2 µA peak to peak gives an eye opening of
 3.17 mV per µA at its best sampling instant. The sensitivity is therefore 4.30 µA peak to peak,
@@ -185,10 +186,10 @@ zeros. About 90% of that noise power lies above 150 MHz, so a receiver that filt
 Power and start-up
 ------------------
 
-The front end draws 10.3 mW at tt, the larger of idle and the 2 mA pulse train, against the
-specification's 14 mW. From a supply ramp of 1 µs or 100 µs, the bias currents, the AGC's
-reference and the core output are within 2% of their final values 0.21 µs after the ramp
-ends at the slowest corner.
+In the CI run named in the table above, the front end draws 10.3 mW at tt, the larger of idle
+and the 2 mA pulse train, against the specification's 14 mW. From a supply ramp of 1 µs or
+100 µs, the bias currents, the AGC's reference and the core output are within 2% of their
+final values 0.21 µs after the ramp ends at the slowest corner (slow_cold).
 
 The Verilog-A model
 -------------------
