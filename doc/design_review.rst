@@ -6,7 +6,7 @@ the plan found two more cases. This table carries every finding into the design 
 the case that failed, how serious it was, what the circuit does about it, and the bench or
 row that shows it. Figures are from the schematic at tt unless a corner is named, and come
 from the run named in the README's results table. The CI run of commit 1d17ac2, which added the
-Verilog-A model and left every netlist under design/ as it was, gave the same row figures as
+Verilog-A model and changed no device line under design/ since 95a5bbb, gave the same row figures as
 the CI run of 95a5bbb quoted below.
 
 .. list-table::
