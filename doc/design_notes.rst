@@ -584,7 +584,8 @@ onset, which a 5 mV criterion cannot resolve. A weighting of the fit toward the 
 change it. The row now reads the model's 1 dB compression point (model_linear_top), which
 the regulation law's error moves by a few percent.
 
-What is left at rest is 0.4 to 0.6 dB high at every corner. The core run does not see the agc's
+What was left at rest was then 0.4 to 0.6 dB high at every corner (0.05 to 0.40 dB after the
+change to the regulation fit below, CI run of 1d17ac2). The core run does not see the agc's
 DC current into `out` (about 14 µA at tt), which moves the core's trip by about 4 mV and M10's
 resting gate-source voltage by 1.4 mV, nor the agc's small load on `out`.
 
