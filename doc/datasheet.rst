@@ -90,7 +90,7 @@ The AGC regions
    * - one-active
      - 10 µA to 100 µA
      - the peak path raises M10's gate and lowers the cascade's gain, holding M10's drop
-       near 30 to 45 mV
+       near 25 to 45 mV
      - falls about 15 dB a decade
    * - both-active
      - 178 µA to 2 mA
@@ -151,8 +151,9 @@ and at ``out`` (dashed):
 The core loop's gain and phase at the same points, with the shunt path held (solid, as the
 phase-margin rows are taken) and live (dashed). In the inactive and one-active regions the two
 coincide. At 1 mA the live shunt path adds a slow loop through the mean path and M11: the
-loop gain then rises through 0 dB near 300 kHz and falls to −10 dB at 100 kHz, which is the
-receiver's lower corner, while the core loop's crossover near 500 MHz keeps its margin.
+loop gain rises through 0 dB near 300 kHz and is −10 dB at 100 kHz. That slow loop makes the
+receiver a high-pass in bright light, with its lower corner at 0.46 MHz at 1 mA (ac bench at
+tt in the CI run of 1d17ac2), while the core loop's crossover near 500 MHz keeps its margin.
 
 .. image:: curves_loop.png
 
@@ -215,8 +216,8 @@ mean path's law. The model's parameters come from two block runs at the same cor
 
    * - Block run
      - Gives
-   * - core alone, `vg`, `vsh` and `vgp` held by sources, 15 currents at each of 12 `vg`
-       levels, and `vsh` steps at 10 µA, 0.5 mA and 2 mA
+   * - core alone, `vg`, `vsh` and `vgp` held by sources, 15 currents at each of 10 to 12
+       `vg` levels (30 mV apart up to vdd − 50 mV), and `vsh` steps at 10 µA, 0.5 mA and 2 mA
      - M10 as an EKV channel (specific current, threshold, slope factor, mobility and
        body terms), the cascade's gain at 10 MHz against `vg` − ``in`` and M10's current,
        M11's current against `vsh` and its output conductance, the rest level of ``in``

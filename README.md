@@ -92,7 +92,7 @@ the peak path's regulation of M10's drop, and the shunt's share. Its parameters 
 block run of the core and one of the agc at the same corner, and the model bench holds it to
 the whole circuit's transistors from 10 nA to 2 mA. The planted fault
 `regulation_threshold_slip` (a decimal slip in the agc's threshold resistor) moves the model's
-linear range below 1 µA and is caught by model_linear_top.
+linear range to 0.6 to 1.6 µA over the corners and is caught by model_linear_top.
 
 The AGC is reworked: a current that rises with absolute temperature biases its amplifiers, a
 servo holds one finger of M10 at the resistance of an rppd and gives the core's replica its
