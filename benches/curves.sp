@@ -1,4 +1,5 @@
 * curves: transimpedance, core loop gain and input noise against frequency for the datasheet
+.include design/agc.sp
 .include design/tia.sp
 * 10 Gohm from every node to ground, as in the ac and loop benches, so that the op converges
 * with the extracted core

@@ -1,5 +1,6 @@
 * loop: phase margin of the core feedback loop at each AGC operating point,
 * by Tian's double injection at the break out -> fb, with the AGC held by 1 F on vg, vgp and vsh
+.include design/agc.sp
 .include design/tia.sp
 * 10 Gohm from every node to ground (100 pA at 1 V): without it the op with the extracted core
 * fails its Newton steps at slow_cold and in some mismatch samples, and the transient op that ngspice falls back on stops

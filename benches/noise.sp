@@ -1,4 +1,5 @@
 * noise: input-referred noise from 1 to 150 MHz at every inactive operating point
+.include design/agc.sp
 .include design/tia.sp
 * 10 Gohm from every node to ground (100 pA at 1 V): without it the op with the extracted core
 * fails its Newton steps at slow_cold and in some mismatch samples, and the transient op that ngspice falls back on stops

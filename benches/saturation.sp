@@ -1,4 +1,5 @@
 * saturation: smallest vds - vdsat over the current sources, tails and mirrors, at 10 nA and 2 mA
+.include design/agc.sp
 .include design/tia.sp
 * 10 Gohm from every node to ground (100 pA at 1 V): without it the op with the extracted core
 * fails its Newton steps at slow_cold and in some mismatch samples, and the transient op that ngspice falls back on stops
@@ -19,7 +20,7 @@ cload2 outn 0 200f
 
 * agc: the reference and its copies, the servo's sources, the replica's source, twin and sink,
 * every tail, the threshold source, the comparator's bias source, and the output mirrors of the attack and the skip
-set agc = ( xagc.xq2.nsg13_lv_nmos xagc.xnp.nsg13_lv_nmos xagc.xntf.nsg13_lv_nmos xagc.xnrep.nsg13_lv_nmos xagc.xnts.nsg13_lv_nmos xagc.xnta.nsg13_lv_nmos xagc.xntv.nsg13_lv_nmos xagc.xnt3.nsg13_lv_nmos xagc.xnt2.nsg13_lv_nmos xagc.xnt4.nsg13_lv_nmos xagc.xntr2.nsg13_lv_nmos xagc.xm13.nsg13_lv_nmos xagc.xntk.nsg13_lv_nmos xagc.xm22.nsg13_lv_nmos xagc.xnwt.nsg13_lv_nmos xagc.xncl.nsg13_lv_nmos xagc.xqp1.nsg13_lv_pmos xagc.xpt.nsg13_lv_pmos xagc.xpf1.nsg13_lv_pmos xagc.xpx.nsg13_lv_pmos xagc.xpxf.nsg13_lv_pmos xagc.xpy.nsg13_lv_pmos xagc.xpyf.nsg13_lv_pmos xagc.xprep.nsg13_lv_pmos xagc.xprs.nsg13_lv_pmos xagc.xptr.nsg13_lv_pmos xagc.xpth.nsg13_lv_pmos xagc.xpmb.nsg13_lv_pmos xagc.xpvb.nsg13_lv_pmos )
+set agc = ( xagc.xref.xq2.nsg13_lv_nmos xagc.xref.xnp.nsg13_lv_nmos xagc.xref.xntf.nsg13_lv_nmos xagc.xref.xnrep.nsg13_lv_nmos xagc.xref.xnts.nsg13_lv_nmos xagc.xpeak.xnta.nsg13_lv_nmos xagc.xgate.xntv.nsg13_lv_nmos xagc.xpeak.xnt3.nsg13_lv_nmos xagc.xmean.xnt2.nsg13_lv_nmos xagc.xmean.xnt4.nsg13_lv_nmos xagc.xmean.xntr2.nsg13_lv_nmos xagc.xpeak.xm13.nsg13_lv_nmos xagc.xpeak.xntk.nsg13_lv_nmos xagc.xpeak.xm22.nsg13_lv_nmos xagc.xmean.xnwt.nsg13_lv_nmos xagc.xmean.xncl.nsg13_lv_nmos xagc.xref.xqp1.nsg13_lv_pmos xagc.xref.xpt.nsg13_lv_pmos xagc.xref.xpf1.nsg13_lv_pmos xagc.xref.xpx.nsg13_lv_pmos xagc.xref.xpxf.nsg13_lv_pmos xagc.xref.xpy.nsg13_lv_pmos xagc.xref.xpyf.nsg13_lv_pmos xagc.xref.xprep.nsg13_lv_pmos xagc.xref.xprs.nsg13_lv_pmos xagc.xref.xptr.nsg13_lv_pmos xagc.xpeak.xpth.nsg13_lv_pmos xagc.xmean.xpmb.nsg13_lv_pmos xagc.xgate.xpvb.nsg13_lv_pmos )
 
 * s2d, outbuf, bias
 set s2d = ( xs2d.xmt.nsg13_lv_nmos xs2d.xmm.nsg13_lv_nmos xs2d.xmq.nsg13_lv_pmos )

@@ -1,4 +1,5 @@
 * sensitivity: output noise at the dark operating point, and a PRBS-7 eye at 155.52 Mb/s
+.include design/agc.sp
 .include design/tia.sp
 .include benches/prbs7.inc
 * 10 Gohm from every node to ground (100 pA at 1 V), as in the other benches: the op with the

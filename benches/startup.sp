@@ -1,6 +1,7 @@
 * startup: supply ramps from 0 V in 1 us and in 100 us; time from the ramp's end until the
 * three bias currents, the agc's own reference current (rising with absolute temperature) and the
 * core output stay within 2% of their final values
+.include design/agc.sp
 .include design/tia.sp
 * 10 Gohm from every node to ground (100 pA at 1 V): without it the op with the extracted core
 * fails its Newton steps at slow_cold and in some mismatch samples, and the transient op that ngspice falls back on stops
@@ -17,7 +18,7 @@ cload1 outp 0 200f
 cload2 outn 0 200f
 .save v(out)
 .save @n.xdut.xbias.xmo1.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo2.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo3.nsg13_lv_pmos[ids]
-.save @n.xdut.xagc.xqp1.nsg13_lv_pmos[ids]
+.save @n.xdut.xagc.xref.xqp1.nsg13_lv_pmos[ids]
 .control
 set worst = 0
 foreach ramp 1e-6 100e-6
@@ -34,7 +35,7 @@ foreach ramp 1e-6 100e-6
   let x2 = @n.xdut.xbias.xmo2.nsg13_lv_pmos[ids]
   let x3 = @n.xdut.xbias.xmo3.nsg13_lv_pmos[ids]
   let x4 = v(out)
-  let x5 = @n.xdut.xagc.xqp1.nsg13_lv_pmos[ids]
+  let x5 = @n.xdut.xagc.xref.xqp1.nsg13_lv_pmos[ids]
   foreach k 1 2 3 4 5
     let x = x$k
     meas tran xfin avg x from=$tfinv to=$tstopv

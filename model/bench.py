@@ -106,7 +106,7 @@ def main():
     # Block run 2, the agc and its bias: the peak path's law, the mean path's, its load on in
     body = fill("agc_run.cir", {"in_rest": f"{in_rest:.6f}", "in_share": f"{in_share:.6f}",
                                 "in_rest_ac": f"{1 - in_share:.6f}", "out_only_inrest_ac": f"{in_share:.6f}"})
-    simulate(folder, "agc", "model: agc block run", [header, netlist], body)
+    simulate(folder, "agc", "model: agc block run", [header, netlist, os.path.join(ROOT, "design", "agc.sp")], body)
     agc = table(folder, "agc.txt", fit.AGC_COLUMNS, header=True, least=100)
     load = table(folder, "agc_load.txt", ["real", "imaginary"], least=2)
     admittance_in = complex(load["real"][0], load["imaginary"][0])
@@ -135,7 +135,8 @@ def main():
 
     # The transistors: whole circuit, core output, loop closed
     body = fill("tia_run.cir", {"current_list": current_list})
-    simulate(folder, "tia", "model: transistor run", [header, netlist, os.path.join(ROOT, "design", "tia.sp")], body)
+    simulate(folder, "tia", "model: transistor run", [header, netlist, os.path.join(ROOT, "design", "agc.sp"),
+                                                          os.path.join(ROOT, "design", "tia.sp")], body)
     transistors = table(folder, "tia.txt", fit.TIA_COLUMNS, least=len(CURRENTS))
 
     if not (np.allclose(model["iph"], transistors["iph"], rtol=1e-3)
