@@ -1,5 +1,5 @@
 * loop: phase margin of the core feedback loop at each AGC operating point,
-* by Tian's double injection at the break out -> fb, with the AGC held by 1 F on vg, vgp and vsh
+* by Tian's double injection at the break out -> fb, with the AGC held at its operating point
 .include design/agc.sp
 .include design/tia.sp
 * 10 Gohm from every node to ground (100 pA at 1 V): without it the op with the extracted core
@@ -35,8 +35,8 @@ set pm3 = 1000
 set n1 = 0
 set n2 = 0
 set n3 = 0
-set vgs0 = 0
-set vsh0 = 0
+set i11dark = 1
+set i15dark = 1
 foreach i 1e-8 1.78e-8 3.16e-8 5.62e-8 1e-7 1.78e-7 3.16e-7 5.62e-7 1e-6 1.78e-6 3.16e-6 5.62e-6 1e-5 1.78e-5 3.16e-5 5.62e-5 1e-4 1.78e-4 3.16e-4 5.62e-4 1e-3 1.78e-3 2e-3
   alterparam iph=$i
   reset
@@ -46,22 +46,28 @@ foreach i 1e-8 1.78e-8 3.16e-8 5.62e-8 1e-7 1.78e-7 3.16e-7 5.62e-7 1e-6 1.78e-6
   let hold3 = v(xdut.vgp)
   let vgsop = v(xdut.vg) - v(out)
   let vshop = v(xdut.vsh)
-  if $vgs0 = 0
-    set vgs0 = "$&vgsop"
-    set vsh0 = "$&vshop"
+  set vgsnow = "$&vgsop"
+  set vshnow = "$&vshop"
+  * Regions by current. Both-active once M11 takes over 1% of the light, one-active once M15
+  * conducts: 50 nA into vg, about 1% of the replica's current. Each is counted above its leak at 10 nA.
+  let i11op = $i + i(vinj)
+  let i15op = abs(@n.xdut.xagc.xpeak.xm15b.nsg13_lv_pmos[ids])
+  if $i11dark = 1
+    set i11dark = "$&i11op"
+    set i15dark = "$&i15op"
   end
-  let dvgs = vgsop - $vgs0
-  let dvsh = vshop - $vsh0
+  let share = (i11op - $i11dark) / $i
+  let i15up = i15op - $i15dark
+  set sharenow = "$&share"
+  set i15now = "$&i15up"
   let code = 1
-  if dvgs > 5m
+  if i15up > 50e-9
     let code = 2
   end
-  if dvsh > 5m
+  if share > 0.01
     let code = 3
   end
   set rcode = "$&code"
-  set vgsnow = "$&vgsop"
-  set vshnow = "$&vshop"
 
   alter vhold1 dc = $&hold1
   alter vhold2 dc = $&hold2
@@ -106,7 +112,7 @@ foreach i 1e-8 1.78e-8 3.16e-8 5.62e-8 1e-7 1.78e-7 3.16e-7 5.62e-7 1e-6 1.78e-6
   if $rcode = 3
     set region = both-active
   end
-  echo "sweep $i A $region pm $&pm deg fc $&fcm MHz a0 $&a0lin vgs $vgsnow vsh $vshnow"
+  echo "sweep $i A $region pm $&pm deg fc $&fcm MHz a0 $&a0lin vgs $vgsnow vsh $vshnow m11_share $sharenow m15 $i15now A"
   if $rcode = 1
     if pm < $pm1
       set pm1 = "$&pm"

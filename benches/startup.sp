@@ -1,6 +1,6 @@
 * startup: supply ramps from 0 V in 1 us and in 100 us; time from the ramp's end until the
 * three bias currents, the agc's own reference current (rising with absolute temperature) and the
-* core output stay within 2% of their final values
+* core output stay within 2% of their final values, and every servo node of the agc within its band
 .include design/agc.sp
 .include design/tia.sp
 * 10 Gohm from every node to ground (100 pA at 1 V): without it the op with the extracted core
@@ -19,6 +19,8 @@ cload2 outn 0 200f
 .save v(out)
 .save @n.xdut.xbias.xmo1.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo2.nsg13_lv_pmos[ids] @n.xdut.xbias.xmo3.nsg13_lv_pmos[ids]
 .save @n.xdut.xagc.xref.xqp1.nsg13_lv_pmos[ids]
+.save v(xdut.xagc.xref.gc) v(xdut.xagc.xref.tr) v(xdut.rep) v(xdut.vg) v(xdut.xagc.hold)
+.save v(xdut.xagc.xmean.int) v(xdut.vsh) v(xdut.vgp)
 .control
 set worst = 0
 foreach ramp 1e-6 100e-6
@@ -43,6 +45,33 @@ foreach ramp 1e-6 100e-6
     let last = vecmax(outside * time) - $ramp
     let lastus = last * 1e6
     echo "ramp $ramp s: quantity $k final $&xfin, last outside 2% at $&lastus us after the ramp"
+    if last > late
+      let late = last
+    end
+  end
+
+  * the agc's servo nodes, each within an absolute band of its final value: 2 mV on M10's
+  * gate-source voltage and on rep - out, 10 mV on the nodes behind them
+  let y1 = v(xdut.xagc.xref.gc)
+  let y2 = v(xdut.xagc.xref.tr)
+  let y3 = v(xdut.rep) - v(out)
+  let y4 = v(xdut.vg) - v(out)
+  let y5 = v(xdut.xagc.hold)
+  let y6 = v(xdut.xagc.xmean.int)
+  let y7 = v(xdut.vsh)
+  let y8 = v(xdut.vgp)
+  set names = ( gc tr rep-out vg-out hold int vsh vgp )
+  set bands = ( 10 10 2 2 10 10 10 10 )
+  foreach k 1 2 3 4 5 6 7 8
+    let y = y$k
+    set name = $names[$k]
+    set band = $bands[$k]
+    meas tran yfin avg y from=$tfinv to=$tstopv
+    let outside = abs(y - yfin) gt $band * 1e-3
+    let last = vecmax(outside * time) - $ramp
+    let lastus = last * 1e6
+    let yfinmv = yfin * 1e3
+    echo "ramp $ramp s: $name final $&yfinmv mV, last outside $band mV at $&lastus us after the ramp"
     if last > late
       let late = last
     end
