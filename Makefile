@@ -63,10 +63,10 @@ model-records: $(READY) layout
 	-signoff sim $(CONFIG) model --corner tt,slow_cold,slow_hot,fast_cold,fast_hot --samples 0 -j 5 --out $(MODEL_RUN)
 	$(PYTHON) model/records.py $(MODEL_RUN)/spec/model doc --source "make model-records on commit $$(git rev-parse --short HEAD)"
 
-# The shortest benches of each block at the crossings of the specification's ranges, outside CI
+# The benches of every row but the model's at the crossings of the specification's ranges, outside CI
 CROSSINGS := x_slow_cold_fast_passives,x_slow_hot_fast_passives,x_fast_cold_slow_passives,x_fast_hot_slow_passives,x_fast_hot_low_supply,x_slow_cold_high_supply,x_sf_cold,x_sf_hot,x_fs_cold,x_fs_hot
 crossings: $(READY) layout
-	-signoff sim crossings/crossings.toml ac loop noise pulse startup saturation --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings
+	-signoff sim crossings/crossings.toml ac loop noise pulse startup saturation settle function recovery pulse_sweep --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings
 	$(PYTHON) crossings/table.py build/crossings/spec/values.csv > build/crossings/table.md
 	@cat build/crossings/table.md
 

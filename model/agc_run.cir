@@ -49,4 +49,19 @@ set wr_singlescale
 set wr_vecnames
 let reprise = v(rep) - v(out)
 wrdata agc.txt drop vgs v(vsh) shg reprise
+
+* The mean path integrates, so vsh steps across its range within a few mV of drop: that stretch
+* again in 5 uV steps, for the mean path's law
+meas dc mid when v(vsh)=0.3 cross=1
+let low = mid - 1.5m
+let high = mid + 1.5m
+set lowv = "$&low"
+set highv = "$&high"
+destroy all
+dc vdrop $lowv $highv 5u
+let vgs = v(vg) - v(out)
+let drop = v(in) - v(out)
+let shg = v(shg)
+let reprise = v(rep) - v(out)
+wrdata agc_fine.txt drop vgs v(vsh) shg reprise
 .endc

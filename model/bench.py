@@ -80,7 +80,7 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     temp = float(env["SIGNOFF_TEMP"])
     header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
-    clear(folder, "core.txt", "shunt.txt", "leak.txt", "agc.txt", "agc_load.txt", "tia.txt", "model.txt")
+    clear(folder, "core.txt", "shunt.txt", "leak.txt", "agc.txt", "agc_fine.txt", "agc_load.txt", "tia.txt", "model.txt")
 
     # Block run 1, the core alone: M10, the cascade's gain, the shunt
     top = vdd - 0.05
@@ -108,11 +108,14 @@ def main():
                                 "in_rest_ac": f"{1 - in_share:.6f}", "out_only_inrest_ac": f"{in_share:.6f}"})
     simulate(folder, "agc", "model: agc block run", [header, netlist, os.path.join(ROOT, "design", "agc.sp")], body)
     agc = table(folder, "agc.txt", fit.AGC_COLUMNS, header=True, least=100)
+    fine = table(folder, "agc_fine.txt", fit.AGC_COLUMNS, header=True, least=100)
+    order = np.argsort(np.concatenate([agc["drop"], fine["drop"]]), kind="stable")
+    mean_agc = {name: np.concatenate([agc[name], fine[name]])[order] for name in agc}
     load = table(folder, "agc_load.txt", ["real", "imaginary"], least=2)
     admittance_in = complex(load["real"][0], load["imaginary"][0])
     admittance_out = complex(load["real"][1], load["imaginary"][1])
 
-    parameters = fit.fit_all(core, shunt, leak, agc, in_rest, in_share, 0.0, temp)
+    parameters = fit.fit_all(core, shunt, leak, agc, in_rest, in_share, 0.0, temp, mean_agc)
 
     # The agc's load on in with out moving against it by the cascade's gain at rest
     rest_gain = float(fit.core_gain(parameters, parameters["vgs0"], 0.0))

@@ -310,14 +310,15 @@ def linear_top(p, ut, compression_db=1.0):
     return 10 ** brentq(excess, -8, math.log10(2e-3), xtol=1e-6)
 
 
-def fit_all(core, shunt, leak, agc, in_rest, in_share, agc_load, temp_c):
+def fit_all(core, shunt, leak, agc, in_rest, in_share, agc_load, temp_c, mean_agc=None):
+    """Every parameter; mean_agc, where given, is the agc run with its fine sweep for the mean path."""
     ut = thermal_voltage(temp_c)
     p = {"in_rest": in_rest, "in_share": in_share, "gagc": agc_load}
     p.update(fit_m10(core, in_rest, ut))
     p.update(fit_gain(core, shunt))
     p.update(fit_shunt(shunt))
     p.update(fit_regulation(agc))
-    p.update(fit_mean(agc, shunt, leak))
+    p.update(fit_mean(agc if mean_agc is None else mean_agc, shunt, leak))
     return p
 
 
