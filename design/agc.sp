@@ -5,7 +5,7 @@
 xref out vg rep hold ib qp nt pb vdd vss agc_ref
 xpeak in out vg hold outs2 outs6 qp nt pb vdd vss agc_peak
 xmean in out vsh outs2 outs6 qp nt vdd vss agc_mean
-xgate in vgp vsh pb vdd vss agc_gate
+xgate in out vgp vsh pb vdd vss agc_gate
 
 * wire estimates of the nets between the leaves
 Cw1 pb vss 2f
