@@ -5,25 +5,25 @@
 
 * edge sensor: a high-pass of in on a weak-inversion gate line
 XPVB vbn pb vdd vdd sg13_lv_pmos w=4u l=1u             ; copy of XPB, 20 uA
-XNVB vbn vbn vss vss sg13_lv_nmos w=64u l=0.5u ng=16   ; diode of XNK's size: gate line vbn at VBN
+XNVB vbn vbn vss vss sg13_lv_nmos w=64u l=0.5u ng=16   ; diode of XNTV's size: gate line vbn at 0.25 V
 XCVB vbn vss cap_cmim w=18u l=18u                      ; 0.5 pF holds vbn while a pulse couples in through XRIL
 XRIL vbn ga vss rppd w=0.5u l=155u                     ; about 80 kohm: ga rests at vbn
 XCIL in ga cap_cmim w=18u l=18u                        ; 0.5 pF: with XRIL a 40 ns high-pass of in
-XNK ds ga vss vss sg13_lv_nmos w=64u l=0.5u ng=16      ; 20 uA at rest; weak inversion, so the first 0.1 V of in's rise multiplies it
+XNTV ds ga vss vss sg13_lv_nmos w=64u l=0.5u ng=16     ; 32 uA at rest (drain at 0.69 V against the diode's 0.25 V); weak inversion, so the first 0.1 V of in's rise multiplies it; 580 mV margin
 
 * drop sensor: off until in stands a threshold above out
-XNS ds in out vss sg13_lv_nmos w=32u l=0.13u ng=8      ; gate-source is M10's drop
+XNS ds in out vss sg13_lv_nmos w=32u l=0.13u ng=8      ; its gate-source is M10's drop: off at rest (30 pA), it holds vgp up while M10 is out of drop
 
 * mirror into vgp
-XPD ds ds vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2       ; ds at DS
-XPM vgp ds vdd vdd sg13_lv_pmos w=80u l=0.13u ng=16    ; ten times XPD: IPM at rest
-XRL vgp xl vss rppd w=0.5u l=1u                        ; gain of the drive, about RRL
-XNL xl xl vss vss sg13_lv_nmos w=40u l=1u ng=8         ; XM10P's size from vss: vgp rests at VGP, which follows the nMOS threshold over the corners
+XPD ds ds vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2       ; ds at 0.69 V
+XPM vgp ds vdd vdd sg13_lv_pmos w=80u l=0.13u ng=16    ; ten times XPD: 0.33 mA at rest
+XRL vgp xl vss rppd w=0.5u l=1u                        ; 650 ohm: the drive's gain above the diode
+XNL xl xl vss vss sg13_lv_nmos w=40u l=1u ng=8         ; XM10P's size from vss: vgp rests at 0.67 V, 66 mV above out (48 to 75 mV over the corners), just short of XM10P's threshold
 
 * shunt block
 XNSH vshb vsh vss vss sg13_lv_nmos w=1u l=1u           ; senses the shunt: vsh 0 at 10 nA, 0.58 V at 2 mA
 XPSU vshb vss vdd vdd sg13_lv_pmos w=0.15u l=20u       ; 0.3 uA pull-up: vshb rests high
-XPBL ds vshb vdd vdd sg13_lv_pmos w=2u l=0.13u         ; holds ds high while the shunt is on, so a tone on bright light cannot open XM10P
+XPBL ds vshb vdd vdd sg13_lv_pmos w=2u l=0.13u         ; holds ds high while the shunt is on (43 uA at 2 mA, vgp 21 mV), so a tone on bright light cannot open XM10P
 
 * wire estimates
 Cw1 ds vss 2f

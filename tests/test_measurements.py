@@ -179,3 +179,74 @@ def test_settle_unsettled_fails(tmp_path):
     code, figures, _ = run_script("settle.py", tmp_path)
     assert code != 0
     assert not figures
+
+
+# pulse_sweep.py
+
+SWEEP_LEVELS = {"50u": 50e-6, "100u": 100e-6, "200u": 200e-6, "300u": 300e-6, "500u": 500e-6, "1m": 1e-3,
+                "2m": 2e-3}
+
+
+def sweep_case(folder, out_flats, skip=None, tail=0.0):
+    """One file a level: a 5 ns input pulse at 5 ns and an inverted output of the given flat top."""
+    time = np.arange(0, 30e-9, 0.05e-9)
+    for level, amplitude in SWEEP_LEVELS.items():
+        current = np.full_like(time, 10e-9)
+        if level != skip:
+            current += amplitude * trapezoid(time, 5e-9, 0.5e-9, 4.5e-9)
+        out = -0.4 * trapezoid(time, 6e-9, 0.5e-9, out_flats.get(level, 4.5e-9))
+        out -= tail * 0.4 * (time > 25e-9)
+        write_table(folder / f"pulse_sweep_{level}.txt", ["time", "iin", "vout"], [time, current, out])
+
+
+def test_sweep_known_widths(tmp_path):
+    # A 5.5 ns output against the 5 ns input is 10% wide
+    sweep_case(tmp_path, {"300u": 5.0e-9})
+    code, figures, _ = run_script("pulse_sweep.py", tmp_path)
+    assert code == 0
+    assert figures["sweep_width_error_pct"] == pytest.approx(10, abs=0.5)
+    assert figures["width_error_300ua_pct"] == pytest.approx(10, abs=0.5)
+    assert figures["width_error_50ua_pct"] == pytest.approx(0, abs=0.5)
+    assert figures["peak_2ma_mv"] == pytest.approx(400, abs=1)
+
+
+def test_sweep_short_output(tmp_path):
+    sweep_case(tmp_path, {"1m": 0.5e-9})
+    code, figures, _ = run_script("pulse_sweep.py", tmp_path)
+    assert code == 0
+    assert figures["sweep_width_error_pct"] == pytest.approx(80, abs=0.5)
+    assert figures["width_1ma_ns"] == pytest.approx(1.0, abs=0.03)
+
+
+def test_sweep_missing_pulse_fails(tmp_path):
+    sweep_case(tmp_path, {}, skip="500u")
+    code, figures, error = run_script("pulse_sweep.py", tmp_path)
+    assert code != 0
+    assert not figures
+    assert "pulse_sweep_500u.txt" in error
+
+
+def test_sweep_missing_file_fails(tmp_path):
+    sweep_case(tmp_path, {})
+    (tmp_path / "pulse_sweep_2m.txt").unlink()
+    code, figures, error = run_script("pulse_sweep.py", tmp_path)
+    assert code != 0
+    assert not figures
+    assert "missing" in error
+
+
+def test_sweep_output_off_baseline_fails(tmp_path):
+    sweep_case(tmp_path, {}, tail=0.5)
+    code, figures, error = run_script("pulse_sweep.py", tmp_path)
+    assert code != 0
+    assert not figures
+    assert "baseline" in error
+
+
+def test_sweep_garbled_input_fails(tmp_path):
+    sweep_case(tmp_path, {})
+    with open(os.path.join(CASES, "garbled.txt")) as handle:
+        (tmp_path / "pulse_sweep_100u.txt").write_text(handle.read())
+    code, figures, _ = run_script("pulse_sweep.py", tmp_path)
+    assert code != 0
+    assert not figures
