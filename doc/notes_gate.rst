@@ -83,6 +83,18 @@ a longer rppd (1.18 dB, and 0.201 V of `in`'s rise, g1); XPM doubled with XNTV h
 0.209 V, g2). None was kept. The slow climb itself is D1's (the weak release and the 0.07 µA
 integrator), and the mean path's rework should take this segment with it.
 
+Settling
+--------
+
+The settle bench moves the same way (settle_p22): 420 ns at tt, 1080 ns at slow_cold, 880 ns at
+slow_hot, 60 ns at fast_cold and 240 ns at fast_hot, against 200, 380, 860, 40 and 180 ns with
+the old gate. It is the overshoot of D1. After the step to 1 mA the transimpedance rises above
+its final value once the boost stops, by at most 0.99 dB at tt with the old gate and 1.1 dB
+with the new one, so the tt figure was already on the edge of the 1 dB band. Here too the old
+gate, fully on from the edge, held M10's drop lower (0.21 to 0.26 V against 0.26 to 0.31 V in
+the first 100 ns at tt; hand decks s_old_tt and s_new_tt). XNS at two and four times its width
+gave 400 and 360 ns at tt (s_f2_tt, s_f5_tt).
+
 Failures on the way
 -------------------
 
