@@ -2,15 +2,16 @@
 * the attack and the dead-zone skip onto the hold capacitor, and M15, which drives vg from hold
 * Currents and margins in the comments are from an op at tt, 10 nA and 2 mA, unless a corner is named.
 * It is a leaf of the agc, joined with the others in design/agc.sp.
-.subckt agc_peak in out vg hold outs2 outs6 qp nt pb vdd vss
+.subckt agc_peak in out vg hold qp nt pb vdd vss
 
-* thresholds above out, 3 uA from the flat reference through rppd
-XPTH outs6 pb vdd vdd sg13_lv_pmos w=0.5u l=1u        ; 3.0 uA; the ladder stops at the boost's tap for the source's headroom
-XRTH1 outs out vss rppd w=0.5u l=19.4u                ; 29 mV: regulation threshold
-XRTH2 outs4 outs vss rppd w=0.5u l=5u                ; 37 mV: skip threshold
-XRTH3 outs2 outs4 vss rppd w=0.5u l=26u               ; 77 mV: mean-path threshold
-XRTH4 outs7 outs2 vss rppd w=0.5u l=15.5u             ; 100 mV: attack threshold
-XRTH6 outs6 outs7 vss rppd w=0.5u l=23.5u             ; 136 mV: boost threshold
+* thresholds above out
+* The ladder takes a copy of the rest servo's test current (XPX, XPXF), so each threshold is a
+* fixed photocurrent through M10's resting resistance, which that servo sets from the same rppd.
+XPTH outs7 qp vdd vdd sg13_lv_pmos w=10u l=2u         ; copy of XPX, 1.9 uA
+XPTHF outs7 pb vdd vdd sg13_lv_pmos w=0.15u l=3u      ; copy of XPXF, 0.35 uA
+XRTH1 outs out vss rppd w=0.5u l=25.8u                ; 29 mV: regulation threshold (23 mV at slow_cold, 38 mV at fast_hot)
+XRTH2 outs4 outs vss rppd w=0.5u l=6.7u               ; 37 mV: skip threshold
+XRTH3 outs7 outs4 vss rppd w=0.5u l=55u               ; 100 mV: attack threshold
 
 * attack in proportion to the excess of the drop above 100 mV
 XNTA ta nt vss vss sg13_lv_nmos w=40u l=1u            ; 60 uA tail

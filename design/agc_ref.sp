@@ -50,18 +50,38 @@ XM15C m15t hold vdd vdd sg13_lv_pmos w=10u l=0.5u     ; copy of M15, so the sink
 XM15D va hold m15t vdd sg13_lv_pmos w=10u l=0.5u      ; copy of M15's upper half
 XRF va va rs vss sg13_lv_nmos w=6u l=0.5u             ; one finger of M10 as a diode, keeps the sink's input at the replica's level
 XNRS rs rs vss vss sg13_lv_nmos w=2u l=2u             ; sink mirror diode, 6.2 uA at rest, 32 uA at 2 mA
-XNREP rep rs vss vss sg13_lv_nmos w=2.14u l=2u        ; 7 percent wider than XNRS: sinks a little more than the replica takes, XPTR makes up the rest
-XPTR rep tr vdd vdd sg13_lv_pmos w=12u l=4u           ; servo's output into rep, 0.9 uA at rest
+XNREP rep rs vss vss sg13_lv_nmos w=2u l=2u           ; copy of XNRS, 6.4 uA at rest against the replica's 6.0 uA
+XNTX rep nt vss vss sg13_lv_nmos w=3u l=1u            ; fixed 1.7 uA more, so XPTR works at about 1.3 uA whatever M15 carries
+XPTR rep tr vdd vdd sg13_lv_pmos w=12u l=4u           ; servo's output into rep, 1.26 uA at rest
 XCVG vg vdd cap_cmim w=36.5u l=36.5u                  ; 2 pF holds vg against M10's gate capacitance; to vdd so vg starts high
 
-* rep servo: holds rep on out within 2 mV at rest, so the low-pass resistor in the core carries no DC;
-* it can only source, so once M15 drives the replica (2 mA at tt) rep sits about 0.1 V above out
+* rep servo: holds rep on out within 1 mV at rest (3 mV at fast_hot), so the low-pass resistor in the core carries no DC
+* It can only source. At 2 mA M15 runs in triode and its copy XM15D falls 4 to 6 uA short, so rep
+* rides about 0.1 V above out there (0.14 V at fast_hot).
 XNTS ts nt vss vss sg13_lv_nmos w=2u l=1u             ; 0.9 uA tail
 XMSA tr out ts vss sg13_lv_nmos w=8u l=8u             ; long pair, small offset
 XMSB sd rep ts vss sg13_lv_nmos w=8u l=8u             ; matches XMSA
 XPSD sd sd vdd vdd sg13_lv_pmos w=4u l=4u             ; mirror load
 XPSO tr sd vdd vdd sg13_lv_pmos w=4u l=4u             ; mirror output, drives XPTR
-XCTR tr vdd cap_cmim w=58u l=58u                      ; 5 pF, slow against the core's 8 pF low-pass
+XCTR tr vdd cap_cmim w=58u l=58u                      ; 5 pF: crossover 120 kHz at rest (28 to 180 kHz over corners and levels), below the core's 400 kHz low-pass
+
+* clamp of tr
+* tr starts at vdd with its capacitor and, while rep rides above out, the servo winds it up. At the
+* 0.9 uA tail it then took microseconds to come back. The clamp keeps tr where XPTR still carries
+* about a tenth of its working current, so the servo is near its point at the end of the supply ramp
+* and after bright light.
+XTC1 tc1 tc1 vdd vdd sg13_lv_pmos w=24u l=4u ng=2     ; two of XPTR, diode
+XTC2 tc2 tc2 tc1 vdd sg13_lv_pmos w=2u l=0.5u         ; level shift for the clamp's gate
+XNTC tc2 nt vss vss sg13_lv_nmos w=0.4u l=1u          ; 0.18 uA through XTC1 and XTC2
+XTCL vss tc2 tr vdd sg13_lv_pmos w=6u l=0.5u ng=3     ; three of XTC2; leaks 8 nA at rest, which the pair makes up with under 1 mV
+
+* floor of rep
+* XOF sources into rep as it falls below out, exponentially in the error, so rep follows out up the
+* supply ramp and does not sag while XPTR comes back after bright light. Its 0.86 uA at rest is part
+* of the servo's balance.
+XOSP os qp vdd vdd sg13_lv_pmos w=3u l=2u             ; 0.6 uA
+XOS os os out vss sg13_lv_nmos w=6u l=1u              ; os one gate-source voltage above out
+XOF vdd os rep vss sg13_lv_nmos w=6u l=1u             ; copy of XOS onto rep
 
 * wire estimates
 Cw1 gc vss 2f
