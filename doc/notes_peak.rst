@@ -41,16 +41,47 @@ below `out`. The crossover is 120 kHz at rest at tt, 28 to 183 kHz over the corn
 
 Attempts that did not land (hand decks unless named):
 
-| Variant | Result |
-|---|---|
-| Clamp alone, 7% sink kept (rs1) | function 1.47 dB at fast_cold: `tr` wound down during the ramp and `rep` overshot by 13 mV |
-| Clamp five times XTC2, floor at 0.28 µA (rs2) | 0.63 dB at fast_cold, but the clamp leaked 0.03 to 0.12 µA at rest and `rep` sat 3.5 to 10 mV above `out` |
-| Clamp one XTC2 wide (rs3) | offsets under 2.7 mV, but `tr` wound 160 mV above its point at 2 mA and the recovery bench at tt did not settle by 4 µs |
-| Clamp three wide, floor at 0.86 µA, XNTX 2 µm (rs5) | recovery 740 ns at tt, but the floor took over XPTR's current and the rest offset rose to 8 mV at fast_hot |
+- The clamp alone, with the 7% sink kept (function 1.47 dB at fast_cold). `tr` wound down during
+  the ramp and `rep` overshot `out` by 13 mV at the step.
+- A clamp five times as wide as XTC2 and a floor at 0.28 µA (0.63 dB at fast_cold). The clamp
+  leaked 0.03 to 0.12 µA at rest, and `rep` sat 3.5 to 10 mV above `out`.
+- A clamp as wide as XTC2 (offsets under 2.7 mV). `tr` wound 160 mV above its point at 2 mA, and
+  the recovery deck at tt had not settled 1.5 µs after the fall.
+- The clamp three wide, the floor at 0.86 µA and XNTX at 2 µm (recovery 740 ns at tt). The floor
+  took over XPTR's current, and the rest offset rose to 8 mV at fast_hot.
 
 Figures
 -------
 
-The function, pulse, ac, recovery and loop benches were run at the five corners on this branch
-joined with the mean path's new leaf (commit 9c002eb of that work, with its recovery bench), since
-this branch alone no longer drives the mean path's threshold ports.
+This branch alone no longer drives the mean path's threshold ports, so the benches were run with
+``signoff sim`` at the five corners on a copy of it joined with the mean path's new leaf and its
+recovery bench (commit 9c002eb of that work). The function row's 2 mA segment and the recovery
+row's last cycles follow that mean path, not this one.
+
+========================  =======  =========  ========  =========  ========
+Figure                    tt       slow_cold  slow_hot  fast_cold  fast_hot
+========================  =======  =========  ========  =========  ========
+function, 20 µA (dB)      0.25     0.90       5.19      0.19       0.99
+function, worst (dB)      2.05     7.58       5.19      2.32       0.99
+pulse_width (%)           1.98     4.54       4.02      0.39       1.61
+input_excursion (V)       0.125    0.181      0.173     0.092      0.129
+buffer_clipping (dB)      0.36     0.25       0.44      0.63       0.48
+inactive_top (µA)         5.62     5.62       5.62      10         10
+lower_corner (MHz)        0.70     0.47       0.82      0.87       4.62
+one-active lower (MHz)    0.70     0.47       0.56      0.87       0.98
+pm one-active (deg)       67.1     62.6       68.9      66.1       71.8
+recovery (ns)             none     980        none      580        840
+========================  =======  =========  ========  =========  ========
+
+At slow_hot the 20 µA segment reads 5.19 dB because the joined mean path leaves `vsh` at 0.4 V
+after the supply ramp, so the shunt takes the light and the peak path never acts. With the old
+mean path the same segment reads about 0.3 dB on a hand deck, but `rep` then sits 18 mV below
+`out` 1 µs after the ramp, since at 105 °C the clamp holds XPTR at a twelfth of its working
+current and the servo needs about 0.5 µs more to reach it. The recovery runs at tt and slow_hot
+end with `vsh` still 57 and 309 mV above rest. After the fall `vg` − `out` is back within 7 mV of
+its value before the rise by 0.8 µs at tt, 0.2 µs at slow_hot and 0.6 µs at fast_hot, where it
+then sags to 12 mV below while `tr` comes back from the clamp.
+
+The new sources keep at least 127 mV of saturation margin at tt, slow_cold and fast_hot (XOSP at
+slow_cold, XPTHF at fast_hot). The planted fault still applies and puts the regulation threshold
+at 3.3 mV at tt.
