@@ -4,13 +4,11 @@
 .subckt agc in out vg vgp vsh rep ib vdd vss
 xref out vg rep hold ib qp nt pb vdd vss agc_ref
 xpeak in out vg hold outs2 outs6 qp nt pb vdd vss agc_peak
-xmean in out vsh outs2 outs6 qp nt vdd vss agc_mean
+xmean in out vsh qp nt pb vdd vss agc_mean
 xgate in vgp vsh pb vdd vss agc_gate
 
 * wire estimates of the nets between the leaves
 Cw1 pb vss 2f
-Cw2 outs2 vss 2f
-Cw3 outs6 vss 2f
 Cw4 hold vss 2f
 Cw5 nt vss 2f
 Cw6 qp vss 2f

@@ -117,7 +117,7 @@ def test_pulse_compression_worst_in_either_order(tmp_path, scales):
 
 # bad inputs
 
-@pytest.mark.parametrize("script", ["pulse.py", "settle.py", "function.py"])
+@pytest.mark.parametrize("script", ["pulse.py", "settle.py", "function.py", "recovery.py"])
 def test_missing_input_fails(tmp_path, script):
     code, figures, error = run_script(script, tmp_path)
     assert code != 0
@@ -126,7 +126,7 @@ def test_missing_input_fails(tmp_path, script):
 
 
 @pytest.mark.parametrize("script,name", [("pulse.py", "pulse.txt"), ("settle.py", "settle.txt"),
-                                         ("function.py", "function.txt")])
+                                         ("function.py", "function.txt"), ("recovery.py", "recovery.txt")])
 def test_garbled_input_fails(tmp_path, script, name):
     with open(os.path.join(CASES, "garbled.txt")) as handle:
         (tmp_path / name).write_text(handle.read())
@@ -179,3 +179,74 @@ def test_settle_unsettled_fails(tmp_path):
     code, figures, _ = run_script("settle.py", tmp_path)
     assert code != 0
     assert not figures
+
+
+# recovery.py
+
+def recovery_case(folder, tau, excess, end=4e-6):
+    """10 uA, 2 mA from 500 ns to 2.5 us, 10 uA again, with a 5% tone at 50 MHz. After the fall the
+    transimpedance starts at (1 + excess) times its final 1 kOhm and returns to it with time constant
+    tau; vsh ends 3 mV above its level before the rise and vgs 7 mV above."""
+    time = np.arange(int(round(end / 0.05e-9)) + 1) * 0.05e-9
+    level = np.where((time >= 500e-9) & (time < 2.5e-6), 2e-3, 10e-6)
+    tone = 0.05 * level * np.sin(2 * math.pi * 50e6 * time)
+    after = np.clip(time - 2.5e-6, 0, None)
+    gain = 1000 * (1 + np.where(time < 2.5e-6, 0, excess * np.exp(-after / tau)))
+    bright = (time >= 500e-9) & (time < 2.5e-6)
+    vsh = np.where(bright, 0.5, np.where(time < 500e-9, 0.010, 0.013))
+    vgs = np.where(bright, 0.75, np.where(time < 500e-9, 0.350, 0.357))
+    write_table(folder / "recovery.txt", ["time", "iin", "vout", "vsh", "vgs"],
+                [time, level + tone, -gain * tone, vsh, vgs])
+
+
+def test_recovery_known_time(tmp_path):
+    # 1 dB band reached when exp(-t/tau) = 0.122, at 2.1 tau = 210 ns; judged by whole 20 ns cycles
+    recovery_case(tmp_path, 100e-9, 1.0)
+    code, figures, _ = run_script("recovery.py", tmp_path)
+    assert code == 0
+    assert figures["recovery_ns"] == pytest.approx(210, abs=20)
+    assert figures["zt_final_dbohm"] == pytest.approx(60, abs=0.05)
+    assert figures["vsh_residual_mv"] == pytest.approx(3, abs=0.1)
+    assert figures["vgs_residual_mv"] == pytest.approx(7, abs=0.1)
+
+
+def test_recovery_doubled_time_constant(tmp_path):
+    recovery_case(tmp_path, 200e-9, 1.0)
+    code, figures, _ = run_script("recovery.py", tmp_path)
+    assert code == 0
+    assert figures["recovery_ns"] == pytest.approx(420, abs=20)
+
+
+def test_recovery_dip_counts(tmp_path):
+    # A transimpedance that starts low: 1 dB below when 0.5 exp(-t/tau) = 0.109, at 1.52 tau = 152 ns
+    recovery_case(tmp_path, 100e-9, -0.5)
+    code, figures, _ = run_script("recovery.py", tmp_path)
+    assert code == 0
+    assert figures["recovery_ns"] == pytest.approx(150, abs=20)
+
+
+def test_recovery_unsettled_fails(tmp_path):
+    recovery_case(tmp_path, 3e-6, 1.0)
+    code, figures, error = run_script("recovery.py", tmp_path)
+    assert code != 0
+    assert not figures
+    assert "not recovered" in error
+
+
+def test_recovery_late_fails(tmp_path):
+    # Flat over the last cycles but outside the band until 120 ns before the end
+    recovery_case(tmp_path, 1e-9, 0.0)
+    data = np.loadtxt(tmp_path / "recovery.txt", skiprows=1)
+    late = data[:, 0] < 3.88e-6
+    data[late & (data[:, 0] >= 2.5e-6), 2] *= 2
+    write_table(tmp_path / "recovery.txt", ["time", "iin", "vout", "vsh", "vgs"], data.T)
+    code, figures, error = run_script("recovery.py", tmp_path)
+    assert code != 0
+    assert not figures
+
+
+def test_recovery_missing_fall_fails(tmp_path):
+    recovery_case(tmp_path, 100e-9, 1.0)
+    code, figures, error = run_script("recovery.py", tmp_path, "--fall-ns", "1500")
+    assert code != 0
+    assert "falling step" in error
