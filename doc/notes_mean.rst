@@ -70,9 +70,11 @@ What limits it:
   which the exponential law turns into a strong loop at the tone's own frequency: the segment
   reads 2 to 7 dB low. Without the 20 kΩ zero and with the 17 ns low-pass (run v7_ac_function)
   it read 12.6 dB low at tt and 10.2 dB at slow_cold, and the lower corner at fast_hot was still
-  3.39 MHz, so the zero alone does not explain fast_hot. The cause of the 4.9 MHz there (lower
-  corner rising from 0.64 MHz at 316 µA to 4.9 MHz at 2 mA, with the drop at its threshold) is
-  not found.
+  3.39 MHz, so the zero alone does not explain fast_hot. The 4.9 MHz there (lower corner rising
+  from 0.64 MHz at 316 µA to 4.9 MHz at 2 mA, with the drop at its threshold) is the mean loop's:
+  with `int` held by 1 mF to vdd in an ac deck at 1 and 2 mA, the corner is 0.71 and 0.90 MHz and
+  the 10 MHz transimpedance 1.4 dB higher. Why its gain is so much larger at fast_hot than at
+  fast_cold is not found.
 - The 20 µA segment at slow_hot (5.5 dB high) may be the mean path's start-up: the function bench
   starts from 0 V with uic, and `int` starts at 0 V with the Miller capacitor, so XPD starts on.
   This was not checked on a waveform.
