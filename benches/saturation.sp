@@ -20,7 +20,7 @@ cload2 outn 0 200f
 
 * agc: the reference and its copies, the servo's sources, the replica's source, twin and sink,
 * every tail, the threshold source, the comparator's bias source, and the output mirrors of the attack and the skip
-set agc = ( xagc.xref.xq2.nsg13_lv_nmos xagc.xref.xnp.nsg13_lv_nmos xagc.xref.xntf.nsg13_lv_nmos xagc.xref.xnrep.nsg13_lv_nmos xagc.xref.xnts.nsg13_lv_nmos xagc.xpeak.xnta.nsg13_lv_nmos xagc.xgate.xntv.nsg13_lv_nmos xagc.xpeak.xnt3.nsg13_lv_nmos xagc.xmean.xnt2.nsg13_lv_nmos xagc.xmean.xnt4.nsg13_lv_nmos xagc.xmean.xntr2.nsg13_lv_nmos xagc.xpeak.xm13.nsg13_lv_nmos xagc.xpeak.xntk.nsg13_lv_nmos xagc.xpeak.xm22.nsg13_lv_nmos xagc.xmean.xnwt.nsg13_lv_nmos xagc.xmean.xncl.nsg13_lv_nmos xagc.xref.xqp1.nsg13_lv_pmos xagc.xref.xpt.nsg13_lv_pmos xagc.xref.xpf1.nsg13_lv_pmos xagc.xref.xpx.nsg13_lv_pmos xagc.xref.xpxf.nsg13_lv_pmos xagc.xref.xpy.nsg13_lv_pmos xagc.xref.xpyf.nsg13_lv_pmos xagc.xref.xprep.nsg13_lv_pmos xagc.xref.xprs.nsg13_lv_pmos xagc.xref.xptr.nsg13_lv_pmos xagc.xpeak.xpth.nsg13_lv_pmos xagc.xmean.xpmb.nsg13_lv_pmos xagc.xgate.xpvb.nsg13_lv_pmos )
+set agc = ( xagc.xref.xq2.nsg13_lv_nmos xagc.xref.xnp.nsg13_lv_nmos xagc.xref.xntf.nsg13_lv_nmos xagc.xref.xnrep.nsg13_lv_nmos xagc.xref.xnts.nsg13_lv_nmos xagc.xpeak.xnta.nsg13_lv_nmos xagc.xgate.xntv.nsg13_lv_nmos xagc.xpeak.xnt3.nsg13_lv_nmos xagc.xpeak.xm13.nsg13_lv_nmos xagc.xpeak.xntk.nsg13_lv_nmos xagc.xpeak.xm22.nsg13_lv_nmos xagc.xref.xqp1.nsg13_lv_pmos xagc.xref.xpt.nsg13_lv_pmos xagc.xref.xpf1.nsg13_lv_pmos xagc.xref.xpx.nsg13_lv_pmos xagc.xref.xpxf.nsg13_lv_pmos xagc.xref.xpy.nsg13_lv_pmos xagc.xref.xpyf.nsg13_lv_pmos xagc.xref.xprep.nsg13_lv_pmos xagc.xref.xprs.nsg13_lv_pmos xagc.xref.xptr.nsg13_lv_pmos xagc.xpeak.xpth.nsg13_lv_pmos xagc.xgate.xpvb.nsg13_lv_pmos xagc.xmean.xnt2.nsg13_lv_nmos xagc.xmean.xnt4.nsg13_lv_nmos xagc.xmean.xntr2.nsg13_lv_nmos xagc.xmean.xnwt.nsg13_lv_nmos xagc.xmean.xncl.nsg13_lv_nmos xagc.xref.xntx.nsg13_lv_nmos xagc.xref.xntc.nsg13_lv_nmos xagc.xmean.xpmb.nsg13_lv_pmos xagc.xmean.xptm.nsg13_lv_pmos xagc.xpeak.xpthf.nsg13_lv_pmos xagc.xref.xosp.nsg13_lv_pmos )
 
 * s2d, outbuf, bias
 set s2d = ( xs2d.xmt.nsg13_lv_nmos xs2d.xmm.nsg13_lv_nmos xs2d.xmq.nsg13_lv_pmos )

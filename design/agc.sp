@@ -4,7 +4,7 @@
 .subckt agc in out vg vgp vsh rep ib vdd vss
 xref out vg rep hold ib qp nt pb vdd vss agc_ref
 xpeak in out vg hold qp nt pb vdd vss agc_peak
-xmean in out vsh outs2 outs6 qp nt vdd vss agc_mean
+xmean in out vsh qp nt pb vdd vss agc_mean
 xgate in out vgp vsh pb vdd vss agc_gate
 
 * wire estimates of the nets between the leaves

@@ -2,7 +2,12 @@
 * pMOS driver from int to vsh, which feeds the shunt's divider in the core
 * Currents and margins in the comments are from an op at tt, 10 nA and 2 mA, unless a corner is named.
 * It is a leaf of the agc, joined with the others in design/agc.sp.
-.subckt agc_mean in out vsh outs2 outs6 qp nt vdd vss
+.subckt agc_mean in out vsh qp nt pb vdd vss
+
+* thresholds above out, 3 uA from the flat reference through rppd
+XPTM outs6 pb vdd vdd sg13_lv_pmos w=0.5u l=1u        ; 3.0 uA
+XRTM1 outs2 out vss rppd w=0.5u l=50.4u               ; 77 mV: mean-path threshold
+XRTM2 outs6 outs2 vss rppd w=0.5u l=39u               ; 136 mV: boost threshold
 
 * mean path
 XNT2 tail2 nt vss vss sg13_lv_nmos w=0.35u l=6u       ; about 0.07 uA tail: the driver's gain of about 5 makes this slow pair set the loop below 1 MHz
@@ -82,6 +87,8 @@ XRLD rl rl vdd vdd sg13_lv_pmos w=2u l=2u             ; clamps rl one Vgs below 
 XREL int rl vdd vdd sg13_lv_pmos w=1u l=2u            ; release device, off at rest; weak, so that it and the boost cannot take turns
 
 * wire estimates
+Cw10 outs2 vss 2f
+Cw11 outs6 vss 2f
 Cw1 int vss 2f
 Cw2 tail2 vss 2f
 Cw3 bst vss 2f
