@@ -16,9 +16,9 @@ XNS ds in out vss sg13_lv_nmos w=32u l=0.13u ng=8      ; its gate-source is M10'
 
 * mirror into vgp
 XPD ds ds vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2       ; ds at 0.69 V
-XPM vgp ds vdd vdd sg13_lv_pmos w=80u l=0.13u ng=16    ; ten times XPD: 0.33 mA at rest
+XPM vgp ds vdd vdd sg13_lv_pmos w=96u l=0.13u ng=16    ; twelve times XPD, 0.38 mA at rest; at ten times in rose 0.202 V in a 2 mA pulse at slow_cold
 XRL vgp xl vss rppd w=0.5u l=1u                        ; 650 ohm: the drive's gain above the diode
-XNL xl xl vss vss sg13_lv_nmos w=40u l=1u ng=8         ; XM10P's size from vss: vgp rests at 0.67 V, 66 mV above out (48 to 75 mV over the corners), just short of XM10P's threshold
+XNL xl xl vss vss sg13_lv_nmos w=40u l=1u ng=8         ; XM10P's size from vss: vgp rests at 0.72 V, 0.12 V above out at tt, just short of XM10P's threshold
 
 * shunt block
 XNSH vshb vsh vss vss sg13_lv_nmos w=1u l=1u           ; senses the shunt: vsh 0 at 10 nA, 0.58 V at 2 mA

@@ -9,8 +9,8 @@
 * fixed photocurrent through M10's resting resistance, which that servo sets from the same rppd.
 XPTH outs7 qp vdd vdd sg13_lv_pmos w=10u l=2u         ; copy of XPX, 1.9 uA
 XPTHF outs7 pb vdd vdd sg13_lv_pmos w=0.15u l=3u      ; copy of XPXF, 0.35 uA
-XRTH1 outs out vss rppd w=0.5u l=25.8u                ; 29 mV: regulation threshold (23 mV at slow_cold, 38 mV at fast_hot)
-XRTH2 outs4 outs vss rppd w=0.5u l=6.7u               ; 37 mV: skip threshold
+XRTH1 outs out vss rppd w=0.5u l=28.4u                ; 33 mV: regulation threshold (25 mV at slow_cold, 42 mV at fast_hot); at 25.8 um M15 conducted at 5.6 uA at slow_cold
+XRTH2 outs4 outs vss rppd w=0.5u l=4.1u               ; 37 mV: skip threshold
 XRTH3 outs7 outs4 vss rppd w=0.5u l=55u               ; 100 mV: attack threshold
 
 * attack in proportion to the excess of the drop above 100 mV
@@ -29,10 +29,10 @@ XM13 hold att vss vss sg13_lv_nmos w=2u l=2u          ; 1:1 copy pulls hold down
 * peak hold
 XC1 hold vdd cap_cmim w=48.3u l=48.3u                 ; 3.5 pF sets the peak loop below 1 MHz at the fast corners; to vdd so hold starts at vdd
 
-* regulation of the drop at 29 mV
+* regulation of the drop at 33 mV
 XNT3 tail3 nt vss vss sg13_lv_nmos w=8u l=1u          ; 6 uA tail, PTAT
 XM18A hold in tail3 vss sg13_lv_nmos w=40u l=1u       ; wide pair in weak inversion: the regulation starts sharply
-XM18B sb outs tail3 vss sg13_lv_nmos w=40u l=1u       ; reference side at out plus 29 mV
+XM18B sb outs tail3 vss sg13_lv_nmos w=40u l=1u       ; reference side at out plus 33 mV
 XPSB sb sb vdd vdd sg13_lv_pmos w=40u l=1u            ; mirror load
 XPSH hold sb vdd vdd sg13_lv_pmos w=40u l=1u          ; releases hold; at rest hold sits 45 mV below vdd, where M15 is off
 
