@@ -97,8 +97,9 @@ The AGC regions
      - M10 at full gate drive, the mean path holds the drop near 85 mV and M11 takes the rest
      - 47.2 to 48.5 dBΩ
 
-A point is filed as one-active once M10's gate-source voltage has risen 5 mV above its value
-at 10 nA, and as both-active once `vsh` has risen 5 mV. The edges move with the corner; the
+A point is filed by current: one-active once M15, the peak path's drive of `vg`, carries more
+than 50 nA, and both-active once M11 takes more than 1% of the light, each counted above its
+own leak at 10 nA. The edges move with the corner; the
 project's row inactive_top holds the highest inactive sweep point at 5 µA or more. The
 transimpedances in the table are the model bench's transistor sweep at tt in the CI run named
 below.
@@ -125,7 +126,12 @@ The figures of the rows, in the order of the table:
   1 dB of its final value;
 - function: from a supply ramp, 10 MHz tones on 20 µA, 200 µA and 2 mA, the largest
   compression against the small-signal transimpedance at that level;
-- startup: supply ramps of 1 µs and 100 µs;
+- recovery: 10 µA, then 2 mA from 0.5 µs to 2.5 µs, with a 5% tone at 50 MHz; the last time
+  after the fall that the tone's transimpedance lies outside 1 dB of its final value;
+- pulse_sweep: single 5 ns pulses from dark of 50 µA to 2 mA; the largest error of the output's
+  width at half amplitude against the input's;
+- startup: supply ramps of 1 µs and 100 µs, until the bias currents and `out` are within 2%
+  and the agc's servo nodes within 2 or 10 mV of their final values;
 - model_agreement and model_linear_top: see the model below;
 - the project's rows lower_corner, agc_drop, inactive_top, input_excursion and
   saturation_margin: as named in ``signoff/tia.toml``.
@@ -135,8 +141,9 @@ Curves
 
 The model's curve comes from ``make model-records`` on the CI run's model bench. The
 frequency curves come from ``make curves``, the pulse train from ``make pulse-plot`` and the
-eye from ``make sensitivity``, each at tt with the core extracted, on the design as it stands
-since commit 912d1fd (no file under ``design/`` has changed since).
+eye from ``make sensitivity``, each at tt with the core extracted, on the design of commit 912d1fd. The agc has changed since
+(the gate of the parallel device, the thresholds and the rep servo), and those curves were not
+rerun.
 
 Transimpedance against DC photocurrent at the core output, transistors (points) and the
 Verilog-A model (lines) at the five corners, with the regions of tt shaded:

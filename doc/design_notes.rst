@@ -531,8 +531,8 @@ diode `fd`, and the servo then settled with 3 mV between `x` and `y` and took M1
 resistance down 8% at tt (op on the schematic core). The servo's mirror XFD/XFM went to the
 same current density (80/1 µm), which puts `fd` back within 2 mV of `gc` and R10 back at its
 value. The threshold ladder's source XPTH had 11 mV at sf_hot, because the ladder's top resistor
-lifted its drain 183 mV above `out` for a tap that nothing read; the ladder now stops at the
-boost's 136 mV tap.
+lifted its drain 183 mV above `out` for a tap that nothing read; the ladder then stopped at the
+boost's 136 mV tap (it now stops at the attack's, see the peak path's section below).
 
 At 2 mA the replica's source and its twin stay in triode, and analysis shows no size of theirs
 that fixes it. In the both-active region M10 is at full gate drive, so the peak path takes `vg`
@@ -600,3 +600,397 @@ fast_hot (``signoff sim`` on a patched copy). The whole sweep also gives the fit
 rise of M10's resting gate-source voltage below zero drop, which moved the model's resting
 resistance at tt from 2.41 to 2.36 kΩ, against 2.35 kΩ from the transistors' sweep, and the
 largest error over the corners from 0.64 to 0.52 dB.
+
+The AGC after the drawn core
+----------------------------
+
+The review after the drawn core asked for four reworks of the agc at once, so the agc was split
+into its four leaves (references and servos, peak path, mean path, parallel-device gate), and
+three helper sessions each took one on its own branch, while the benches changed here. The split
+alone changed no figure (ac bench at tt: 71.13 dBΩ, 263.1 MHz, 0.703 MHz, 85.14 mV and 5.62 µA,
+as in the CI run of 1d17ac2). What landed: the gate, the peak path's thresholds and the rep
+servo as their branches left them, the mean path as it was, with its thresholds now built in its
+own leaf from the same flat 3 µA as before, and two changes made after the join (below). The
+sections after this one are the branches' own notes.
+
+Joined, the benches gave (``signoff sim`` of ac, settle, function and recovery at the five
+corners on the joined tree, before the two changes below): settling 140, 860, 780, 60 and 220 ns
+at tt, slow_cold, slow_hot, fast_cold and fast_hot; the function row 0.68, 0.94, 0.67, 0.19 and
+0.50 dB; recovery 540 ns at tt, 800 ns at slow_hot, 280 ns at fast_cold and 420 ns at fast_hot,
+and at slow_cold the last ten tone cycles still spread by 0.41 dB at the end of the run. The
+function row is met at every corner now, because the rep servo no longer leaves `rep` 30 to 50
+mV below `out` at the step and the new gate leaves the 20 µA segment alone.
+
+**The class-AB mean path.** Its branch ended with settling of 460 to 920 ns, the lower corner at
+4.9 MHz at fast_hot, the function row 2 to 7 dB off on the 2 mA segment, and recovery unmet at
+two corners. Three more attempts were run here on the joined tree (``signoff sim``):
+
+- the transconductor's input low-pass from 9 to 40 ns (155 kΩ and 0.26 pF on each side): the 2
+  mA segment read 0.01 dB and settling 340 ns at tt, but at slow_hot and fast_hot settling was
+  620 and 560 ns, the 20 µA segment 4.5 and 2.3 dB high (`vsh` is still up 2 µs after the supply
+  ramp, because `int` starts low with the Miller capacitor), and the lower corner 2.69 MHz at
+  fast_hot; with 100 ns the 2 mA segment read 0.29 dB at tt;
+- the crossed pair at 6, 4, 3 and 2 µm instead of 12 µm, with 40 ns: the lower corner at fast_hot
+  came down only to 1.90, 1.53, 1.31 and 1.06 MHz, and settling at slow_hot went to 920 to 1060 ns;
+- without the 20 kΩ in series with the Miller capacitor (its zero gives the loop a flat gain of a
+  few tenths from 4 to 10 MHz): 0.88 MHz at fast_hot with the pair at 2 µm, but settling 1320 ns
+  at slow_hot and not settled by the end of the run at fast_hot, the start-up bench 30 µs at
+  slow_hot (`vsh` still moving), and the function row 8.6 dB at slow_hot.
+
+The law is the limit. With the quiescent gm held down by the lower corner at the corner of
+highest loop gain (2 mA at fast_hot), the crossed pair's current at a few tens of mV of excess is
+well under a microamp, so both the end of a step and the release after a fall crawl; and a
+steeper law turns the function bench's 10 MHz tone into a loop at the tone unless the input
+low-pass is long, which slows the loop again. The landed mean path meets lower_corner, startup
+and function at every corner and the joined class-AB one met none of them everywhere, so it did
+not land; settling and recovery stay pending with these attempts.
+
+**Regions by current.** The ac, loop and noise benches file a point as both-active once M11
+takes more than 1% of the light and as one-active once M15 carries more than 50 nA (about 1%
+of the replica's current), each counted above its own leak at 10 nA (M11's leak is 0.65 µA at
+fast_hot), and every point prints both. On the split netlist, before the new ladder, fast_hot's
+inactive region then ended at 1.78 µA instead of 5.62 µA: M15 already carried 74 nA at 3.16 µA
+there, with the drop at 5.4 mV against a 29 mV threshold (``signoff sim`` of ac at tt and
+fast_hot).
+
+**Regulation threshold at slow_cold.** The peak branch's ladder, a copy of the rest servo's test
+current, makes the thresholds follow that mostly PTAT current (23 mV at slow_cold, 38 mV at
+fast_hot). At slow_cold M15 then carried 133 nA at 5.62 µA, so inactive_top read 3.16 µA. XRTH1
+went from 25.8 to 28.4 µm (33 mV at tt) and XRTH2 from 6.7 to 4.1 µm, which keeps the skip's tap
+at 37.6 mV: 5.62 µA at slow_cold, tt and fast_cold (``signoff sim`` of ac). The cost is the
+lower corner at fast_hot, where the one-active point at 100 µA rose from 0.97 to 1.00 MHz with
+the gate as its branch left it.
+
+**In's rise at slow_cold.** Joined, `in` rose 0.202 V in a pulse of the 2 mA train at slow_cold
+(pulse bench, limit 0.2 V). The drop sensor XNS at 48 µm instead of 32 µm gave 0.203 V and a
+lower corner of 1.0015 MHz at fast_hot. The mirror XPM at twelve to one instead of ten gave
+0.198 V and 0.982 MHz, with M10's resting resistance at fast_hot 1.94 kΩ instead of 2.02 kΩ,
+since `vgp` now rests 0.12 V above `out` and XM10P leaks, and 68.1 dBΩ there instead of 68.8
+(``signoff sim`` of pulse and ac at slow_cold and fast_hot). That landed; both figures sit within
+2% of their limits.
+
+**The model bench with an integrating mean path.** The agc block run sweeps the drop in 0.2 mV
+steps, and the class-AB attempt's `vsh` stepped from 8 mV to 1.08 V within 2 mV, so the fit found
+fewer than three points where M11 was on and the bench stopped. The run now sweeps that stretch
+again in 5 µV steps, found where `vsh` crosses 0.3 V, and the mean law is fitted to both sweeps;
+the regulation law still sees the coarse one. With the attempt's mean path the model then read
+0.41 dB at tt (``signoff sim`` of model).
+
+**Start-up.** The start-up bench also watches the agc's servo nodes, each against its value over
+the run's last 2 µs: `vg` − `out` and `rep` − `out` within 2 mV, `gc`, `tr`, `hold`, `int`, `vsh`
+and `vgp` within 10 mV. The time grew from 0.2 µs to 3.1 to 12.1 µs over the corners (limit 20
+µs). At slow_hot `rep` − `out` comes within 2 mV 6.4 µs after a 1 µs ramp, `vg` − `out` 6.6 µs,
+and `int` 12.1 µs (``signoff sim`` of startup), so the rep servo does not settle within the ramp.
+
+Bandwidth falling with light in the both-active region
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ac bench showed the upper −3 dB frequency falling with light once the shunt was on: 38 MHz
+at 2 mA at slow_cold, 264 MHz at fast_hot (``signoff sim`` of ac on commit 59ad89b, which has
+the agc of 1d17ac2). An ac run of the 2 mA point at slow_cold with each agc node tied in turn
+to its op value through 1 mΩ found the cause (hand deck from that run): with `vg`, `vgp`,
+`hold` or `rep` held the bandwidth stayed at 38 MHz, and with `vsh` held it went to 213 MHz.
+`vsh` is a high-impedance node (the driver's drain and the 11.7 kΩ divider), so above a few
+MHz M11's gate-drain capacitance carries `in` onto the shunt's gate, and M11's large gm at 2
+mA then shunts `in` in phase with the signal. That is the shunt acting above 10 MHz through
+its own gate, not through the mean loop. A capacitor from `vsh` to vss grounds the divider's
+top at those frequencies: 0.5 pF gave 175 MHz and 2 pF 228 MHz on the same deck.
+
+Two capacitors from `vsh` to vss were tried on the landed mean path (``signoff sim`` of ac,
+settle and function). With 2 pF the lowest active bandwidth rose to 216 MHz at slow_cold and 283
+MHz or more elsewhere, but the function row read 1.5 to 3.8 dB at four corners and settling at tt
+went from 140 to 900 ns, because the boost, its gate and the release were sized for a `vsh` that
+moves within nanoseconds. With 0.3 pF the bandwidth at slow_cold was 77 MHz and settling at tt
+820 ns. Neither landed, so `bw_active_mhz` is printed and has no row; the mend belongs with a
+mean path whose large-signal speed does not hang on `vsh`'s own node.
+
+The parallel-device gate after the drawn core
+---------------------------------------------
+
+The old gate compared `in` with its own 40 ns high-pass and switched XM10P fully on. A single
+5 ns pulse from dark that lifted `in` by a few tens of millivolts at its edge fired it, so at 300
+µA to 1 mA XM10P took the whole current and the output shrank to a spike. The new pulse_sweep
+bench showed it on the old gate (width error over 50 µA to 2 mA, ``signoff sim`` at
+the five corners on the split netlist):
+
+=========  ===========  =================================================
+Corner     width error  amplitudes cut to a spike (output width)
+=========  ===========  =================================================
+tt         85.6 %       300 µA (2.19 ns), 500 µA (1.01 ns), 1 mA (0.72 ns)
+slow_cold  66.2 %       100 to 500 µA
+slow_hot   81.2 %       200 to 500 µA
+fast_cold  83.7 %       1 mA
+fast_hot   76.8 %       1 mA
+=========  ===========  =================================================
+
+How it works now
+~~~~~~~~~~~~~~~~
+
+XM10P is now driven in proportion, not switched. A pMOS mirror (XPD to XPM, ten to one) pushes
+current into `vgp`, which is loaded by an rppd of 650 Ω above an nMOS diode of XM10P's size
+(XNL). Two sensors pull on the mirror's input `ds`:
+
+- XNS has its gate on `in` and its source on `out`, so its gate-source voltage is M10's drop. It
+  is off at rest and at the drops of small pulses, and it holds `vgp` up for as long as M10 is
+  out of drop.
+- XNTV sits on a high-pass of `in` (XCIL and XRIL, as before) riding on a weak-inversion gate
+  line (XNVB). It carries 32 µA at rest, which sets the rest level of `vgp`, and the first 0.1 V
+  of `in`'s rise at the edge of a large pulse multiplies its current. It is what makes the gate
+  fast enough for the input_excursion row at the slow corners.
+
+`vgp` rests 48 to 75 mV above `out` over the corners, just short of XM10P's threshold, so only
+a small further rise is needed before XM10P conducts. Because the rest level comes from a diode
+of the same type as XM10P, it follows the threshold over process and temperature. While the
+shunt is on, XPBL holds `ds` at vdd, as it held the old comparator's output, so `vgp` is at
+about 20 mV and the function bench's tone on 2 mA cannot open XM10P. The leaf has the ports
+in, out, vgp, vsh, pb, vdd and vss. The edge sensor's sink keeps the old name XNTV because the
+saturation bench reads `xagc.xgate.xntv`.
+
+Results (``signoff sim`` on commit be42c21's netlist, which is the same as the one with the
+comments filled in):
+
+=========  =========  ===========  ===============  ===============  =========  =========
+Corner     sweep      pulse_width  input_excursion  buffer_clipping  bandwidth  Zt
+=========  =========  ===========  ===============  ===============  =========  =========
+tt         3.27 %     3.31 %       0.124 V          0.40 dB          256 MHz    71.1 dBΩ
+slow_cold  7.43 %     7.48 %       0.198 V          0.36 dB          233 MHz    73.0 dBΩ
+slow_hot   5.44 %     5.52 %       0.194 V          0.52 dB          221 MHz    71.3 dBΩ
+fast_cold  3.30 %     3.34 %       0.075 V          0.36 dB          291 MHz    70.5 dBΩ
+fast_hot   2.75 %     2.63 %       0.101 V          0.43 dB          250 MHz    68.5 dBΩ
+=========  =========  ===========  ===============  ===============  =========  =========
+
+The output's peak grows with the amplitude at every corner (at tt 107, 168, 248, 301, 368, 443
+and 473 mV from 50 µA to 2 mA). These are ``signoff sim`` runs of pulse_sweep, pulse, ac and function on the gate's working tree. input_excursion at slow_cold leaves only 2 mV of margin; the old gate gave
+0.176 V there because it fired earlier, on any edge.
+
+The other rows run on this netlist: agc_drop 95.0 mV (slow_hot), lower_corner 0.94 MHz
+(fast_cold) and inactive_top 5.62 µA are where they were; power is 10.63 mW at tt against 10.35
+mW, since the mirror carries 0.33 mA at rest; in the saturation bench at tt XNTV has 576 mV of
+margin and XPVB 646 mV, and the worst device is still XPRS at 2 mA (D10). Runs: power_p22_tt,
+sat_p22_tt.
+
+Function at slow_cold
+~~~~~~~~~~~~~~~~~~~~~
+
+The function row reads 0.81 dB at tt, 0.73 dB at slow_hot, 1.36 dB at fast_cold (the 20 µA
+segment, as before) and 0.98 dB at fast_hot, but 1.20 dB at slow_cold on the 2 mA segment
+(function_p22, function_p22_tt). The old gate gives 0.98 dB there (hand deck f_old_sc). In the
+judged half the transimpedance is still climbing in both, from the dip the step from 200 µA to 2
+mA leaves behind, and with the new gate it lags by about 100 ns. During the step's first 50 ns
+the old gate held `vgp` at 1.13 V and M10's drop at 0.35 to 0.41 V, while the new one reaches
+1.07 V and holds the drop at 0.44 V, so the mean path's boost lifts `vsh` sooner (0.34 V
+against 0.22 V 60 ns after the step). While the shunt is on, XM10P is off in both.
+
+Attempts on the function deck at slow_cold (2 mA segment): `vgp` pulled to vss by `vsh`
+(1.23 dB, f1); XNS doubled (1.20 dB, f2); the rppd doubled (1.13 dB, f3) or XPM doubled
+(1.09 dB, f4), both of which lift `vgp` at rest into XM10P's leakage; half the rest current with
+a longer rppd (1.18 dB, and 0.201 V of `in`'s rise, g1); XPM doubled with XNTV halved (1.17 dB,
+0.209 V, g2). None was kept. The slow climb itself is D1's (the weak release and the 0.07 µA
+integrator), and the mean path's rework should take this segment with it.
+
+Settling
+~~~~~~~~
+
+The settle bench moves the same way (settle_p22): 420 ns at tt, 1080 ns at slow_cold, 880 ns at
+slow_hot, 60 ns at fast_cold and 240 ns at fast_hot, against 200, 380, 860, 40 and 180 ns with
+the old gate. It is the overshoot of D1. After the step to 1 mA the transimpedance rises above
+its final value once the boost stops, by at most 0.99 dB at tt with the old gate and 1.1 dB
+with the new one, so the tt figure was already on the edge of the 1 dB band. Here too the old
+gate, fully on from the edge, held M10's drop lower (0.21 to 0.26 V against 0.26 to 0.31 V in
+the first 100 ns at tt; hand decks s_old_tt and s_new_tt). XNS at two and four times its width
+gave 400 and 360 ns at tt (s_f2_tt, s_f5_tt).
+
+Failures on the way
+~~~~~~~~~~~~~~~~~~~
+
+All of these are ngspice decks of the pulse_sweep bench (single pulses) on the extracted core,
+unless ``signoff sim`` is named. The figure is `in`'s rise in a 2 mA
+pulse.
+
+- `vgp` tied to `in` (XM10P as a diode): widths were within 8 % at tt, but `in` rose 0.34 V at
+  slow_hot, where XM10P needs about 0.73 V of gate-source voltage to carry the excess (diode_sh).
+- An offset above `in` from a resistor and a current source into `vgp`: the offset current flows
+  into `in` like photocurrent, and the 50 µA output fell from 116 to 31 mV at slow_hot (s15_sh).
+- The drop sensor alone, with `vgp` resting at vss: 0.87, 0.42, 0.33 and 0.29 V at slow_hot as
+  the sensor and mirror grew (p1 to p4; the pulse train gave 0.293 V for p4, pp4_sh). XNS only
+  starts near a 0.55 V drop at slow_hot and `vgp` had to swing from 0 V.
+- A standing current in the mirror, so `vgp` rests at 0.36 to 0.54 V: 0.25 to 0.23 V at
+  slow_hot and 0.28 V at slow_cold (p6, p8). A 0.5 pF capacitor from `in` to `vgp` made it
+  worse (0.28 V) and held XM10P on after the pulse (p7).
+- The edge sensor added: 0.198 V at slow_hot and 0.213 V at slow_cold in the train (pp13).
+- With the rest level of `vgp` set by the rppd alone it stood 0.13 to 0.23 V above `out` at tt
+  and the fast corners, XM10P leaked, and the 50 µA output at fast_hot fell from 92.7 to 63 mV
+  (p16b) and 81 mV (p17). The nMOS diode under the rppd (XNL) fixed it: 90.9 mV at fast_hot
+  and 68.5 dBΩ in the ac bench against 68.6 dBΩ before.
+- A 0.22 pF capacitor from `out` to `ds` took 7 mV off `in`'s rise at slow_cold, but it loads
+  `out` and moved the 50 µA gain at fast_hot by 0.5 dB (p15b). Not kept.
+
+Peak path and rep servo after the split
+---------------------------------------
+
+Threshold ladder
+~~~~~~~~~~~~~~~~
+
+The ladder above `out` now takes a copy of the rest servo's test current (XPTH on `qp` as XPX,
+XPTHF on `pb` as XPXF, 2.26 µA at tt) instead of the bias block's flat 3 µA, and its resistors are
+31% longer, so the taps sit where they did at tt (29.7, 37.6 and 101 mV). The mean path builds its
+own threshold, so the 77 and 136 mV taps and the ports `outs2` and `outs6` are gone, and the
+ladder's top is the attack's tap.
+
+Since the test current is mostly PTAT, the thresholds now move with temperature. The regulation
+threshold is 23 mV at slow_cold, 34 mV at slow_hot, 27 mV at fast_cold and 38 mV at fast_hot
+(26 to 32 mV before), that is 8.8 to 13.1 µA through M10's resting resistance at the four corners
+where that resistance can be read at 1 µA (10.7 to 15.5 µA before). The ac bench gave
+inactive_top 5.62 µA at tt and slow_cold and 10 µA at fast_hot, and lower_corner 0.973 MHz at
+fast_hot, all with the old mean path (run `ladder_ac`).
+
+The rep servo
+~~~~~~~~~~~~~
+
+Three faults were found on hand decks of the function bench at fast_cold (schematic agc, extracted
+core) and by injecting at XPTR's gate:
+
+- The servo's loop, closed through M15 and the sink's copy of M15, had 0.3° of phase margin at
+  fast_cold and 33° at tt at 20 µA (crossover 377 and 249 kHz). The sink took 7% more than the
+  replica, so every step of M15's current came back into `rep` as a step of 7% of it.
+- At the end of the supply ramp `tr` stood at vdd with XPTR off, and at 0.9 µA into 5 pF the servo
+  needed microseconds to bring it down. `rep` was 46 mV below `out` at the level step at fast_cold.
+- At 2 mA M15 runs in triode (80 to 100 mV across it) while its copy XM15D sees 15 mV less, so the
+  copy falls 4 to 6 µA short. `rep` rides 0.1 V above `out`, XPTR turns off, `tr` winds up to vdd,
+  and after the light falls `rep` sagged 30 mV below `out` for microseconds.
+
+The fixes: XNREP is an exact copy of XNRS, and a fixed 1.7 µA sink (XNTX, PTAT) gives XPTR its
+working current, so M15's steps no longer load the servo. A clamp (XTC1, XTC2, XNTC, XTCL) keeps
+`tr` where XPTR carries about a tenth of that current, which presets the servo at start-up and
+bounds its wind-up at 2 mA. A floor (XOSP, XOS, XOF) sources into `rep` exponentially as it falls
+below `out`. The crossover is 120 kHz at rest at tt, 28 to 183 kHz over the corners at 10 nA and
+20 µA, with 88° or more of phase margin.
+
+Attempts that did not land (hand decks unless named):
+
+- The clamp alone, with the 7% sink kept (function 1.47 dB at fast_cold). `tr` wound down during
+  the ramp and `rep` overshot `out` by 13 mV at the step.
+- A clamp five times as wide as XTC2 and a floor at 0.28 µA (0.63 dB at fast_cold). The clamp
+  leaked 0.03 to 0.12 µA at rest, and `rep` sat 3.5 to 10 mV above `out`.
+- A clamp as wide as XTC2 (offsets under 2.7 mV). `tr` wound 160 mV above its point at 2 mA, and
+  the recovery deck at tt had not settled 1.5 µs after the fall.
+- The clamp three wide, the floor at 0.86 µA and XNTX at 2 µm (recovery 740 ns at tt). The floor
+  took over XPTR's current, and the rest offset rose to 8 mV at fast_hot.
+
+Figures
+~~~~~~~
+
+This branch alone no longer drives the mean path's threshold ports, so the benches were run with
+``signoff sim`` at the five corners on a copy of it joined with the mean path's new leaf and its
+recovery bench (commit 9c002eb of that work). The function row's 2 mA segment and the recovery
+row's last cycles follow that mean path, not this one.
+
+========================  =======  =========  ========  =========  ========
+Figure                    tt       slow_cold  slow_hot  fast_cold  fast_hot
+========================  =======  =========  ========  =========  ========
+function, 20 µA (dB)      0.25     0.90       5.19      0.19       0.99
+function, worst (dB)      2.05     7.58       5.19      2.32       0.99
+pulse_width (%)           1.98     4.54       4.02      0.39       1.61
+input_excursion (V)       0.125    0.181      0.173     0.092      0.129
+buffer_clipping (dB)      0.36     0.25       0.44      0.63       0.48
+inactive_top (µA)         5.62     5.62       5.62      10         10
+lower_corner (MHz)        0.70     0.47       0.82      0.87       4.62
+one-active lower (MHz)    0.70     0.47       0.56      0.87       0.98
+pm one-active (deg)       67.1     62.6       68.9      66.1       71.8
+recovery (ns)             none     980        none      580        840
+========================  =======  =========  ========  =========  ========
+
+At slow_hot the 20 µA segment reads 5.19 dB because the joined mean path leaves `vsh` at 0.4 V
+after the supply ramp, so the shunt takes the light and the peak path never acts. With the old
+mean path the same segment reads about 0.3 dB on a hand deck, but `rep` then sits 18 mV below
+`out` 1 µs after the ramp, since at 105 °C the clamp holds XPTR at a twelfth of its working
+current and the servo needs about 0.5 µs more to reach it. The recovery runs at tt and slow_hot
+end with `vsh` still 57 and 309 mV above rest. After the fall `vg` − `out` is back within 7 mV of
+its value before the rise by 0.8 µs at tt, 0.2 µs at slow_hot and 0.6 µs at fast_hot, where it
+then sags to 12 mV below while `tr` comes back from the clamp.
+
+The new sources keep at least 127 mV of saturation margin at tt, slow_cold and fast_hot (XOSP at
+slow_cold, XPTHF at fast_hot). The planted fault still applies and puts the regulation threshold
+at 3.3 mV at tt.
+
+The class-AB mean path that did not land
+----------------------------------------
+
+The attempt (kept on the branch of that work, commit 3caf769) was one class-AB transconductor
+into a Miller integrator. A preamplifier (an
+nMOS pair of 3.8 µA with pMOS diode loads over rppd) compares the low-passed `in` with a threshold
+that a copy of the rest servo's test current makes across rppd above `out`. A crossed pMOS pair takes
+its gates from the preamplifier's diodes and its sources from two flipped voltage followers on the
+lower load nodes, so each side's current grows exponentially with the drop's excess, one side for
+each sign. The two currents are mirrored into `int`, which rests at vdd below the threshold. An nMOS
+follower from `int` drives the gate of XPD, so XPD rests at its onset and a step has almost no dead
+zone to cross. The integrating capacitor (2 pF) works from `int` to `vsh` with 20 kΩ in series.
+
+Failures met on the way, each on ngspice decks of the settle bench with the extracted core at tt
+and slow_hot unless a run is named:
+
+- A flipped-follower cell straight on the low-passed inputs, 10 pF from `int` to vdd and a replica
+  of the driver as the pull-up's rail (int resting at the driver's onset): the exponential law gave
+  about 4 µA at 175 mV of excess, `int` crossed the driver's range in 400 ns, and settling took
+  920 ns at tt. The ac bench at fast_cold put the lower corner at 2.13 MHz at 2 mA, so the
+  quiescent gm could not be raised. The current a transconductor gives at a given excess, over its
+  quiescent gm, is fixed by its law, so a law steeper than exp(x/nUT) was needed: hence the
+  preamplifier.
+- The preamplifier with its loads' rppd at 62 µm and a 7.6 µA tail left the pair 65 mV of drain
+  headroom, so it had no gain and the mean path never acted in the settle run (the op at 1 mA did
+  converge). A 3.8 µA tail and 101 µm fixed it.
+- With the preamplifier and the Miller capacitor, `int` resting at vdd: the capacitor must still be
+  charged across the driver's dead zone, because R1/R2 hold `vsh` near 0 V, and `vsh` was pulled
+  to −84 mV on the way (580 ns at tt). The nMOS follower ahead of XPD removed most of the dead
+  zone: with the follower at 40/1 µm and 1.9 µA, `vsh` rests at 1 mV at tt and 4 mV at fast_hot
+  (op of the follower and XPD alone).
+- The loads' rppd at 150 µm (a larger offset and a wider crossed pair at the same quiescent
+  current): 800 to 840 ns at tt, the pair again short of headroom.
+- The crossed pair at 16 µm: 420 ns at tt with a 19 dB overshoot; at 12 µm (its last version) 460 ns.
+- Without the 20 kΩ in series with the Miller capacitor and with a 17 ns input low-pass, `vsh`
+  overshot and the drop went to −436 mV (440 ns at tt). With 20 kΩ and a 9 ns low-pass the
+  overshoot is gone.
+
+Results of the attempt's last version on ``signoff sim`` (core extracted):
+
+=========  ==========  ==========  ============  ===============  ==================
+Corner     settle, ns  recovery,   lower corner  function, dB     agc_drop, mV
+                       ns          MHz           (20 µA / 2 mA)
+=========  ==========  ==========  ============  ===============  ==================
+tt         460         660         0.72          0.83 / −2.27     76
+slow_cold  460         840         0.60          0.80 / −6.56     59
+slow_hot   920         none        0.93          5.48 / 1.86      90
+fast_cold  220         440         0.96          1.36 / −3.29     68
+fast_hot   480         none        4.88          2.48 / 0.11      100
+=========  ==========  ==========  ============  ===============  ==================
+
+"none" means the last ten tone cycles still spread by more than 0.2 dB at 4 µs (0.56 dB at
+slow_hot, 0.40 dB at fast_hot), so the bench raised. Settling, recovery, the lower corner at
+fast_hot and the 2 mA segment of the function bench are not met.
+
+What limits it:
+
+- The release. Once `vsh` has fallen to where M11 carries less than the light, the drop is back
+  below the threshold by no more than the threshold itself (60 to 100 mV), the crossed pair gives
+  a fraction of a microamp, and `vsh` creeps down at that current over 2 pF. It stood 86 mV above
+  its rest at tt and 170 mV at slow_cold 1.5 µs after the fall, and at slow_hot it was still
+  0.31 V, where M11 still takes part of the 10 µA. `vg` − `out` ended 6 to 12 mV below its value
+  before the rise at tt, slow_cold and fast_cold.
+- The law. The preamplifier's diode loads give it a gain of about one at their own nodes and its
+  whole swing for full steering is about 0.25 V (the rppd below the diodes cannot be longer for
+  the pair's drain headroom at slow_cold), so the crossed pair's current rises by about e^6 at tt
+  and e^4 at 105 °C from its quiescent value. With the quiescent gm held by the lower corner, the
+  current at 30 to 80 mV of excess is well under a microamp, and the last part of a step (the drop
+  within 25 mV of its final value, which is the 1 dB band) takes 200 to 600 ns.
+- The 10 MHz tone of the function bench at 2 mA (20%) swings the drop by about 0.1 V each way,
+  which the exponential law turns into a strong loop at the tone's own frequency: the segment
+  reads 2 to 7 dB low. Without the 20 kΩ zero and with the 17 ns low-pass (run v7_ac_function)
+  it read 12.6 dB low at tt and 10.2 dB at slow_cold, and the lower corner at fast_hot was still
+  3.39 MHz, so the zero alone does not explain fast_hot. The 4.9 MHz there (lower corner rising
+  from 0.64 MHz at 316 µA to 4.9 MHz at 2 mA, with the drop at its threshold) is the mean loop's:
+  with `int` held by 1 mF to vdd in an ac deck at 1 and 2 mA, the corner is 0.71 and 0.90 MHz and
+  the 10 MHz transimpedance 1.4 dB higher. Why its gain is so much larger at fast_hot than at
+  fast_cold is not found.
+- The 20 µA segment at slow_hot (5.5 dB high) may be the mean path's start-up: the function bench
+  starts from 0 V with uic, and `int` starts at 0 V with the Miller capacitor, so XPD starts on.
+  This was not checked on a waveform.

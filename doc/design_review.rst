@@ -246,3 +246,96 @@ named. Each open item is on the pending list.
      - Risk to bandwidth at slow_hot
      - Confirmed: the servo to an rppd gives +12.6%/−12.5% (see C1); bandwidth is met.
      - ac bench prints ``r10_rest_ohm``
+
+Review after the corners and the drawn core
+-------------------------------------------
+
+The third review read the clean-clone CI run of commit 912d1fd, the settle and function
+waveforms at every corner, the ac logs, and new runs at the crossings, of a falling step and of
+single pulses. Each finding has a line here. Figures come from the CI run named in the README's
+results table unless another run is named, and each open item is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 10 32 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - D1
+     - Settling after 10 µA → 1 mA took 860 ns at slow_hot: the shunt overshot once the
+       vsh-gated boost stopped, and the weak integrator and release took 500 ns more.
+     - Blocks settling
+     - Open. The class-AB transconductor was built (branch of that work) and tried in six
+       more forms, and missed settling at every corner but fast_cold while breaking
+       lower_corner, startup and function, so the landed mean path stays (design notes, the
+       class-AB mean path that did not land). Settling reads SETTLE_FIGURES.
+     - row settling (pending)
+   * - D2
+     - After the light fell from 2 mA to 10 µA the transimpedance was back within 1 dB only
+       after 6.3 µs at tt and 10.5 µs at slow_hot.
+     - Blocks recovery after a bright phase
+     - Mostly fixed by the peak path's side: the rep servo no longer sags after bright light,
+       so `vg` lets go within 0.2 to 0.8 µs. The new row reads RECOVERY_FIGURES; `vsh` still
+       stands 0.2 to 0.36 V above its rest at the end of the run, since the weak release is the
+       only lift of `int`.
+     - project row recovery (pending), which prints ``vsh_residual_mv`` and ``vgs_residual_mv``
+   * - D3
+     - The 20 µA function segment was 1.36 dB high at fast_cold: the rep servo had not
+       settled 2 µs after the supply ramp.
+     - Blocks function
+     - Fixed for the row. The sink is an exact copy of the replica's current plus a fixed
+       1.7 µA, `tr` is clamped near its working point, and a floor holds `rep` up to `out`.
+       The function row reads FUNCTION_FIGURES. The servo itself still needs 5.4 to 6.4 µs
+       after a 1 µs ramp at slow_hot (pending ``rep_servo_in_ramp``).
+     - row function; startup bench
+   * - D4
+     - The start-up bench watched no servo node of the agc.
+     - Let a slow servo pass the row
+     - Fixed. It watches `gc`, `tr`, `rep` − `out`, `vg` − `out`, `hold`, `int`, `vsh` and
+       `vgp` in bands of 2 and 10 mV at both ramps; the row reads STARTUP_FIGURES.
+     - row startup
+   * - D5
+     - Regions were filed by a 5 mV rise of `vsh`, which the rest clamp lets creep.
+     - Misfiled points of every region's rows
+     - Fixed. ac, loop and noise file by M11's share of the light (over 1%) and M15's current
+       (over 50 nA), each above its leak at 10 nA, and print both at every point. The
+       regulation threshold moved from 29 to 33 mV at tt to keep inactive_top at slow_cold.
+     - rows inactive_top, noise, phase_margin_*
+   * - D6
+     - Single 5 ns pulses of 0.3 to 1 mA from dark came out as 0.6 to 2.2 ns spikes, since
+       the comparator on `in` fired and XM10P took the pulse.
+     - Blocks the pulse response below 2 mA
+     - Fixed. XM10P is driven in proportion to M10's lost drop and to `in`'s edge through a
+       mirror into `vgp`, so the output grows with the amplitude (107 to 473 mV at tt from
+       50 µA to 2 mA). pulse_sweep reads PULSE_SWEEP_FIGURES (85.6% at tt on the old gate).
+     - project row pulse_sweep
+   * - D7
+     - The thresholds came from the bias block's flat current, so inactive_top fell to 3.16 µA
+       at three hot crossings.
+     - Blocks inactive_top at the crossings
+     - Fixed as asked: the ladder is a copy of the rest servo's test current, so the
+       thresholds follow its mostly PTAT current (25 mV at slow_cold, 42 mV at fast_hot). The
+       crossings are in doc/crossings.rst.
+     - row inactive_top; make crossings
+   * - D8
+     - The upper −3 dB frequency fell to 38 MHz at 2 mA at slow_cold, cause unknown.
+     - A datasheet figure a user needs
+     - Cause found: `vsh` is a high-impedance node, so M11's gate-drain capacitance carries
+       `in` onto the shunt's gate, which M11's gm then turns into a shunt conductance (with
+       `vsh` held, 213 MHz). A capacitor on `vsh` mends it (228 MHz with 2 pF) but broke the
+       function and settle rows of the landed mean path, so it did not land (pending
+       ``bw_active``). The ac bench prints ``bw_active_mhz`` (BW_ACTIVE_FIGURE).
+     - ac bench figure bw_active_mhz
+   * - D9
+     - The loop bench's op fell back on a transient op in four mismatch samples.
+     - A figure from an op that Newton did not find
+     - TRANSIENT_OP_TEXT
+     - CI logs
+   * - D10
+     - XPREP and XPRS leave saturation at 2 mA (−72 mV at slow_hot).
+     - Accepted
+     - The row keeps its limit and carries ``out_of_reach`` with the three attempts' records.
+     - project row saturation_margin (pending)

@@ -34,8 +34,10 @@ follow.
        senses in and out
 ```
 
-One file a block under `design/`: `tia_core.sp`, `agc.sp`, `s2d.sp`, `outbuf.sp`, `bias.sp`,
-and the top `tia.sp` that joins them with the estimated wire loads between blocks. The core
+One file a block under `design/`: `tia_core.sp`, `s2d.sp`, `outbuf.sp`, `bias.sp`, the agc's
+four leaves `agc_ref.sp` (references and servos), `agc_peak.sp` (peak path), `agc_mean.sp`
+(mean path) and `agc_gate.sp` (parallel-device gate), `agc.sp` that joins them, and the top
+`tia.sp` that joins the blocks with the estimated wire loads between them. The core
 also holds M10's replica on a low-passed copy of `out` (`rep`) and a parallel feedback device
 on its own gate line `vgp`, which rests at vss.
 
@@ -97,9 +99,12 @@ linear range to 0.6 to 1.6 µA over the corners and is caught by model_linear_to
 The AGC is reworked: a current that rises with absolute temperature biases its amplifiers, a
 servo holds one finger of M10 at the resistance of an rppd and gives the core's replica its
 current, the attack acts in proportion to the excess of the drop above its threshold, a pMOS
-drives the shunt's divider, and a comparator that sees `in` through two small capacitors drives
-the parallel feedback device. A skip carries the peak path through M15's dead zone after a
-step, and the mean path's boost is gated on `vsh`. The saturation row stays unmet at 2 mA,
+drives the shunt's divider, and the parallel feedback device is driven in proportion to how far
+M10 has run out of drop and to `in`'s edge, so single pulses from 50 µA to 2 mA keep their
+width. The peak path's thresholds are a copy of the rest servo's test current. A skip carries
+the peak path through M15's dead zone after a step, and the mean path's boost is gated on
+`vsh`; the class-AB transconductor meant to replace the boost and release did not land (design
+notes), so settling and recovery stay open. The saturation row stays unmet at 2 mA,
 where `vg` stands within 0.08 V of vdd by design (analysis and three attempts in the notes).
 `doc/design_notes.rst` says what each attempt on the rows still open gave. The crossings of
 the specification's ranges are recorded in `doc/crossings.rst`.
@@ -171,9 +176,10 @@ The datasheet's curves and records are make targets outside CI, each run at tt u
 - `model/`: the Verilog-A model `tia_agc.va`, the model bench (`bench.py`, with the block runs'
   and sweeps' deck bodies), the fit and comparison code `fit.py`, and `records.py` for the
   records past CI's range.
-- `benches/`: one ngspice deck a bench (ac, loop, noise, pulse, settle, power, function,
-  startup, saturation, poles, curves, sensitivity, and core_loop for the drawn core) and the
-  Python measurements run after pulse, settle, function and sensitivity.
+- `benches/`: one ngspice deck a bench (ac, loop, noise, pulse, pulse_sweep, settle, recovery,
+  power, function, startup, saturation, poles, curves, sensitivity, and core_loop for the drawn
+  core) and the Python measurements run after pulse, pulse_sweep, settle, recovery, function and
+  sensitivity.
 - `crossings/`: the configuration of the crossings of the specification's ranges and the script
   that tabulates them (`make crossings`, outside CI); `doc/crossings.rst` records the last run.
 - `tests/`: pytest tests of the measurements and of the model's fit, their input cases, and the
@@ -183,6 +189,6 @@ The datasheet's curves and records are make targets outside CI, each run at tt u
 - `signoff/`: the configurations `tia.toml` and `tia_core.toml`, the copies of the locked limits,
   and the pending list.
 - `doc/design_review.rst`: the project's review table, one line for each finding of the
-  design review, of the second review of the plan, and of the review of the first circuit and
-  its revision.
+  design review, of the second review of the plan, of the review of the first circuit and its
+  revision, and of the review after the corners and the drawn core.
 - `doc/design_notes.rst`: each design failure met, with its cause and fix.
