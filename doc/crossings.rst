@@ -4,15 +4,14 @@ Crossings of the specification's ranges
 The five corners of the sign-off hold process, supply, temperature and passives together. The
 crossings below pull them apart: slow transistors against fast passives and the reverse, fast
 and hot at the low supply, slow and cold at the high one, and the skewed processes sf and fs at
-both ends of the temperature range. Each runs the shortest bench of every block once, outside
-CI, with the core extracted from its layout: ac (core and agc), loop (core), noise (s2d and
-outbuf), pulse (outbuf), startup (bias) and saturation (every current source).
+both ends of the temperature range. Each runs the bench of every row but the model's once,
+outside CI, with the core extracted from its layout: ac, loop, noise, pulse, startup,
+saturation, settle, function, recovery and pulse_sweep.
 
 ``make crossings`` runs them and writes ``build/crossings/table.md``. The table here comes from
-the same command on commit 95a5bbb, 2026-12-23, with three runs at a time instead of the
-target's eight (``signoff sim crossings/crossings.toml ac loop noise pulse startup saturation``
-over the ten crossings, then ``crossings/table.py``). A figure marked (miss) is outside its
-limit. The stretch row is left out.
+that command on commit 5812b91 with the docs of the next commits, 2026-12-23 (eight runs at a
+time). A figure marked **miss** is outside its limit. The recovery row is given from each run's
+post log, because the table script reads only rows with a value at every crossing.
 
 Crossings
 ---------
@@ -46,207 +45,262 @@ Crossings
 Figures
 -------
 
+Rows down, crossings across, in the order of the list above.
+
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - slow cold fast passives
-     - slow hot fast passives
-     - fast cold slow passives
-     - fast hot slow passives
-     - fast hot low supply
-     - slow cold high supply
-     - sf cold
-     - sf hot
-     - fs cold
-     - fs hot
+     - slow_cold_fast_passives
+     - slow_hot_fast_passives
+     - fast_cold_slow_passives
+     - fast_hot_slow_passives
+     - fast_hot_low_supply
+     - slow_cold_high_supply
+     - sf_cold
+     - sf_hot
+     - fs_cold
+     - fs_hot
    * - transimpedance
      - ≥ 66 dBOhm
      - 70.43
-     - 69
-     - 72.97
-     - 71.05
-     - 68.33
-     - 73.69
-     - 71.01
-     - 70.04
-     - 71.43
-     - 69.72
+     - 68.72
+     - 72.81
+     - 70.82
+     - 67.56
+     - 73.67
+     - 71.56
+     - 69.78
+     - 71.34
+     - 69.19
    * - bandwidth
      - ≥ 150 MHz
-     - 250.2
-     - 254.9
-     - 257.8
-     - 219.5
-     - 253.4
-     - 276.3
-     - 281.8
-     - 242.3
-     - 269.4
-     - 235.8
+     - 249.3
+     - 262.4
+     - 259.8
+     - 226.4
+     - 275.6
+     - 273
+     - 278.3
+     - 246.5
+     - 268.1
+     - 251.4
    * - phase_margin_inactive
      - ≥ 50 deg
-     - 61.5
-     - 77.48
-     - 83.23
-     - 88.26
-     - 85.64
-     - 73.25
-     - 68.94
-     - 81.82
-     - 73.87
-     - 83.16
+     - 67.24
+     - 76.49
+     - 83.19
+     - 86.86
+     - 82.87
+     - 73.71
+     - 73.82
+     - 81.22
+     - 74.12
+     - 80.55
    * - phase_margin_one_active
      - ≥ 50 deg
-     - 60.11
-     - 71.58
-     - 65.58
-     - 79.2
-     - 74.88
-     - 60.99
-     - 61.51
-     - 71.41
-     - 64.8
-     - 73.74
+     - 63.27
+     - 67.86
+     - 66.77
+     - 71.68
+     - 69.65
+     - 64.44
+     - 62.79
+     - 67.86
+     - 65.89
+     - 69.66
    * - phase_margin_both_active
      - ≥ 50 deg
-     - 82.76
-     - 73.77
-     - 68.84
-     - 72.99
-     - 72.5
-     - 73.76
-     - 62.12
-     - 68.13
-     - 83.82
-     - 76.44
+     - 84.01
+     - 73.63
+     - 74.42
+     - 73.26
+     - 72.54
+     - 76.02
+     - 66.53
+     - 68.69
+     - 85.3
+     - 75.63
    * - noise
      - ≤ 100 nA
-     - 81.78
-     - 95.57
-     - 59.82
-     - 80.59
-     - 90.13
-     - 64.87
-     - 70.95
-     - 86.32
-     - 69.76
-     - 88.21
+     - 80.9
+     - 96.1
+     - 60.16
+     - 81.91
+     - 94.03
+     - 64.42
+     - 68.03
+     - 86.97
+     - 69.42
+     - 90.38
    * - pulse_width
      - ≤ 15 %
-     - 4.329
-     - 3.861
-     - 0.547
-     - 1.814
-     - 2.276
-     - 2.62
-     - 3.308
-     - 3.186
-     - 2.938
-     - 2.633
+     - 7.075
+     - 5.231
+     - 2.989
+     - 2.74
+     - 2.883
+     - 3.599
+     - 4.225
+     - 3.931
+     - 3.857
+     - 3.333
    * - buffer_clipping
      - ≤ 1 dB
-     - 0.3623
-     - 0.4405
-     - 0.2915
-     - 0.3087
-     - 0.4266
-     - 0.1047
-     - 0.34
-     - 0.4928
-     - 0.2665
-     - 0.3505
+     - 0.4309
+     - 0.4825
+     - 0.3347
+     - 0.3326
+     - 0.4148
+     - 0.276
+     - 0.434
+     - 0.547
+     - 0.3447
+     - 0.3769
+   * - settling
+     - ≤ 300 ns
+     - 600 **miss**
+     - 540 **miss**
+     - 100
+     - 340 **miss**
+     - 260
+     - 1100 **miss**
+     - 480 **miss**
+     - 660 **miss**
+     - 1120 **miss**
+     - 300
+   * - function_typical
+     - ≤ 1 dB
+     - 0.5882
+     - 0.9206
+     - 0.1715
+     - 0.912
+     - 1.415 **miss**
+     - 0.4061
+     - 0.5048
+     - 1.376 **miss**
+     - 1.046 **miss**
+     - 1.109 **miss**
+   * - function
+     - ≤ 1 dB
+     - 0.5882
+     - 0.9206
+     - 0.1715
+     - 0.912
+     - 1.415 **miss**
+     - 0.4061
+     - 0.5048
+     - 1.376 **miss**
+     - 1.046 **miss**
+     - 1.109 **miss**
    * - startup
      - ≤ 20 us
-     - 0.1575
-     - 0.03515
-     - 0.1281
-     - 0.1203
-     - 0.03455
-     - 0.1606
-     - 0.1102
-     - 0.05456
-     - 0.1345
-     - 0.08365
+     - 6.661
+     - 8.838
+     - 4.387
+     - 9.986
+     - 7.315
+     - 8.086
+     - 5.719
+     - 9.489
+     - 4.628
+     - 9.611
    * - lower_corner
      - ≤ 1 MHz
-     - 0.8226
-     - 0.7016
-     - 0.6743
-     - 0.6552
-     - 0.853
-     - 0.6606
-     - 0.742
-     - 0.6237
-     - 0.7292
-     - 0.7129
+     - 0.8942
+     - 0.7403
+     - 0.6277
+     - 0.7582
+     - 0.9759
+     - 0.5976
+     - 0.8182
+     - 0.6616
+     - 1.861 **miss**
+     - 0.84
    * - agc_drop
      - ≤ 150 mV
-     - 91.81
-     - 106.5
-     - 85.86
-     - 66.6
-     - 73.62
-     - 92.87
-     - 93.23
-     - 90.45
-     - 80.73
-     - 76.66
+     - 90.74
+     - 105.3
+     - 85.02
+     - 66.04
+     - 72.88
+     - 91.97
+     - 92.24
+     - 89.68
+     - 79.87
+     - 75.93
    * - inactive_top
      - ≥ 5 uA
-     - 10
      - 5.62
      - 5.62
-     - 3.16 (miss)
-     - 3.16 (miss)
-     - 5.62
-     - 10
      - 5.62
      - 5.62
-     - 3.16 (miss)
+     - 5.62
+     - 5.62
+     - 5.62
+     - 5.62
+     - 5.62
+     - 5.62
    * - input_excursion
      - ≤ 0.2 V
-     - 0.176
-     - 0.1654
-     - 0.09273
-     - 0.1318
-     - 0.1339
-     - 0.1285
-     - 0.1311
-     - 0.1454
-     - 0.1326
-     - 0.1496
+     - 0.2074 **miss**
+     - 0.1851
+     - 0.074
+     - 0.1027
+     - 0.12
+     - 0.1352
+     - 0.1418
+     - 0.151
+     - 0.144
+     - 0.1489
+   * - pulse_sweep
+     - ≤ 15 %
+     - 7.011
+     - 5.108
+     - 2.959
+     - 2.738
+     - 2.891
+     - 3.55
+     - 4.187
+     - 3.865
+     - 3.8
+     - 3.291
    * - saturation_margin
      - ≥ 50 mV
-     - -44.5 (miss)
-     - -78.87 (miss)
-     - 22.35 (miss)
-     - -7.559 (miss)
-     - -33.5 (miss)
-     - -24.64 (miss)
-     - -37.73 (miss)
-     - -68.81 (miss)
-     - -5.99 (miss)
-     - -33.61 (miss)
+     - -46.76 **miss**
+     - -75.95 **miss**
+     - 22.18 **miss**
+     - 5.57 **miss**
+     - -25.34 **miss**
+     - -27.66 **miss**
+     - -39.67 **miss**
+     - -66.33 **miss**
+     - -7.077 **miss**
+     - -25.51 **miss**
+   * - recovery
+     - ≤ 1000 ns
+     - no figure **miss**
+     - 680
+     - 400
+     - 640
+     - 460
+     - no figure **miss**
+     - 520
+     - 580
+     - 740
+     - 640
 
-What the crossings show
------------------------
+Misses
+------
 
-Every block works at every crossing. The loop keeps at least 60.1° in every region (one-active,
-slow and cold with fast passives), noise stays below 96 nA, the buffer does not clip, the bias
-starts within 0.17 µs, the lower corner stays below 0.86 MHz, and `in` rises at most 0.18 V in
-a pulse.
-
-Two rows miss:
-
-- inactive_top misses at the three hot crossings with fast nMOS (ff hot with slow passives, ff
-  hot at the low supply, fs hot), where the inactive region ends at 3.16 µA. It holds at the
-  five corners (5.62 µA at least). There M10's gate-source voltage rises before the drop
-  reaches the regulation's 29 mV threshold: at 5.62 µA it is 11 mV above its rest with a drop of
-  11 mV (ac bench at ff hot with slow passives), while `vsh` stays within 2 mV of its rest. The
-  cause is not found yet. It is not mended in this cut and is listed under ``crossings`` in the
-  pending list.
-- saturation_margin misses at every crossing, by up to −79 mV at slow and hot with fast
-  passives, as at the corners: the replica's source and its twin at 2 mA, where `vg` stands
-  within 0.08 V of vdd by design.
+Settling misses at seven crossings (up to 1120 ns at fs_cold), as at the corners, and recovery
+gives no figure at the two slow, cold crossings, where the tone's transimpedance still drifts at
+the end of the run: both rows are pending with the mean path's attempts. The function row misses
+at ff hot with the low supply (1.42 dB), sf hot (1.38 dB), fs cold and fs hot (1.05 and 1.11
+dB), the lower corner at fs cold (1.86 MHz), and input_excursion at ss cold with fast passives
+(0.207 V), all rows met at the five corners; saturation_margin misses everywhere but is out of
+reach (D10). The loop bench at fs cold fell back on a transient op once (pending
+``transient_op``). None of these was mended in this run. inactive_top holds 5.62 µA at every
+crossing, where it read 3.16 µA at three hot crossings before the ladder took the rest servo's
+test current.

@@ -271,14 +271,14 @@ results table unless another run is named, and each open item is on the pending 
      - Open. The class-AB transconductor was built (branch of that work) and tried in six
        more forms, and missed settling at every corner but fast_cold while breaking
        lower_corner, startup and function, so the landed mean path stays (design notes, the
-       class-AB mean path that did not land). Settling reads SETTLE_FIGURES.
+       class-AB mean path that did not land). Settling reads 160, 720, 780, 80 and 280 ns at tt, slow_cold, slow_hot, fast_cold and fast_hot.
      - row settling (pending)
    * - D2
      - After the light fell from 2 mA to 10 µA the transimpedance was back within 1 dB only
        after 6.3 µs at tt and 10.5 µs at slow_hot.
      - Blocks recovery after a bright phase
      - Mostly fixed by the peak path's side: the rep servo no longer sags after bright light,
-       so `vg` lets go within 0.2 to 0.8 µs. The new row reads RECOVERY_FIGURES; `vsh` still
+       so `vg` lets go within 0.2 to 0.8 µs. The new row reads 540, 800, 280 and 440 ns at tt, slow_hot, fast_cold and fast_hot; at slow_cold the last ten tone cycles still spread by 0.41 dB at the end of the run, so it gives no figure; `vsh` still
        stands 0.2 to 0.36 V above its rest at the end of the run, since the weak release is the
        only lift of `int`.
      - project row recovery (pending), which prints ``vsh_residual_mv`` and ``vgs_residual_mv``
@@ -288,14 +288,14 @@ results table unless another run is named, and each open item is on the pending 
      - Blocks function
      - Fixed for the row. The sink is an exact copy of the replica's current plus a fixed
        1.7 µA, `tr` is clamped near its working point, and a floor holds `rep` up to `out`.
-       The function row reads FUNCTION_FIGURES. The servo itself still needs 5.4 to 6.4 µs
+       The function row reads 0.63, 0.95, 0.94, 0.20 and 0.62 dB over the same corners. The servo itself still needs 5.4 to 6.4 µs
        after a 1 µs ramp at slow_hot (pending ``rep_servo_in_ramp``).
      - row function; startup bench
    * - D4
      - The start-up bench watched no servo node of the agc.
      - Let a slow servo pass the row
      - Fixed. It watches `gc`, `tr`, `rep` − `out`, `vg` − `out`, `hold`, `int`, `vsh` and
-       `vgp` in bands of 2 and 10 mV at both ramps; the row reads STARTUP_FIGURES.
+       `vgp` in bands of 2 and 10 mV at both ramps; the row reads 3.1 to 12.1 µs (slow_hot, where `int` is the last), against 20 µs.
      - row startup
    * - D5
      - Regions were filed by a 5 mV rise of `vsh`, which the rest clamp lets creep.
@@ -310,7 +310,7 @@ results table unless another run is named, and each open item is on the pending 
      - Blocks the pulse response below 2 mA
      - Fixed. XM10P is driven in proportion to M10's lost drop and to `in`'s edge through a
        mirror into `vgp`, so the output grows with the amplitude (107 to 473 mV at tt from
-       50 µA to 2 mA). pulse_sweep reads PULSE_SWEEP_FIGURES (85.6% at tt on the old gate).
+       50 µA to 2 mA). pulse_sweep reads 6.91% at worst (slow_cold) (85.6% at tt on the old gate).
      - project row pulse_sweep
    * - D7
      - The thresholds came from the bias block's flat current, so inactive_top fell to 3.16 µA
@@ -327,12 +327,12 @@ results table unless another run is named, and each open item is on the pending 
        `in` onto the shunt's gate, which M11's gm then turns into a shunt conductance (with
        `vsh` held, 213 MHz). A capacitor on `vsh` mends it (228 MHz with 2 pF) but broke the
        function and settle rows of the landed mean path, so it did not land (pending
-       ``bw_active``). The ac bench prints ``bw_active_mhz`` (BW_ACTIVE_FIGURE).
+       ``bw_active``). The ac bench prints ``bw_active_mhz`` (38.7 MHz at slow_cold, 72.8 MHz at slow_hot, 151 MHz at tt).
      - ac bench figure bw_active_mhz
    * - D9
      - The loop bench's op fell back on a transient op in four mismatch samples.
      - A figure from an op that Newton did not find
-     - TRANSIENT_OP_TEXT
+     - Open. It recurs in mismatch sample 18 at 316 µA. An op-only sweep of the same sample converges by Newton, and so does one with an ac analysis or the hold network's alters after each op; the full loop sweep does not, and restoring the hold network by hand after each point did not help (hand decks from that run). Pending ``transient_op``.
      - CI logs
    * - D10
      - XPREP and XPRS leave saturation at 2 mA (−72 mV at slow_hot).

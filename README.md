@@ -51,38 +51,40 @@ against DC light, so the other rows have none. Status is the sign-off's verdict:
 corner, or pending with the reason in `signoff/pending`. The datasheet, `doc/datasheet.rst`,
 gives every row at each corner, the curves and the model's parameters.
 
-The figures come from `.ci/run` on a clean clone of commit 1d17ac2, 2026-12-23
-(`signoff run signoff/tia.toml`, SIGNOFF OPEN with both planted faults caught; the whole
-`.ci/run` took 1496 s of wall time). The stretch goal for the bandwidth (250 MHz) is missed
+The figures come from `.ci/run` on a clean clone of commit 5812b91, 2026-12-23
+(`signoff run signoff/tia.toml`, SIGNOFF OPEN, 24 of 27 spec items, with both planted faults
+caught; the whole `.ci/run` took 1771 s of wall time). The stretch goal for the bandwidth (250 MHz) is missed
 at slow_hot and slow_cold.
 
 | Row | Limit | Worst, core extracted (where) | Model (where) | Status |
 |---|---|---|---|---|
-| transimpedance | ≥ 66 dBOhm | 68.6 dBOhm (fast_hot) | | met |
-| transimpedance_mismatch | ≥ 66 dBOhm | 69.7 dBOhm (tt sample 5) | | met |
-| bandwidth | ≥ 150 MHz | 225 MHz (slow_hot) | | met |
-| phase_margin_inactive | ≥ 50 deg | 66.2 deg (slow_cold) | | met |
-| phase_margin_one_active | ≥ 50 deg | 60.2 deg (slow_cold) | | met |
-| phase_margin_both_active | ≥ 50 deg | 69.2 deg (fast_cold) | | met |
-| phase_margin_inactive_mismatch | ≥ 50 deg | 75.4 deg (tt sample 2) | | met |
-| phase_margin_one_active_mismatch | ≥ 50 deg | 67.1 deg (tt sample 2) | | met |
-| phase_margin_both_active_mismatch | ≥ 50 deg | 71.1 deg (tt sample 8) | | met |
-| noise | ≤ 100 nA | 89.3 nA (fast_hot) | | met |
-| pulse_width | ≤ 15 % | 4.59 % (slow_cold) | | met |
-| pulse_width_mismatch | ≤ 15 % | 2.29 % (tt sample 18) | | met |
-| buffer_clipping | ≤ 1 dB | 0.635 dB (fast_cold) | | met |
-| settling | ≤ 300 ns | 860 ns (slow_hot) | | pending |
-| power | ≤ 14 mW | 10.3 mW (tt) | | met |
-| function_typical | ≤ 1 dB | 0.839 dB (tt) | | met |
-| function | ≤ 1 dB | 1.36 dB (fast_cold) | | pending |
-| startup | ≤ 20 us | 0.212 us (slow_cold) | | met |
-| model_agreement | ≤ 1.5 dB | model against the extracted core | 0.517 dB (fast_hot) | met |
-| lower_corner | ≤ 1 MHz | 0.938 MHz (fast_cold) | | met |
-| agc_drop | ≤ 150 mV | 95 mV (slow_hot) | | met |
-| inactive_top | ≥ 5 uA | 5.62 uA (tt) | | met |
-| input_excursion | ≤ 0.2 V | 0.176 V (slow_cold) | | met |
-| model_linear_top | ≥ 5 uA | | 6.67 uA (fast_hot) | met |
-| saturation_margin | ≥ 50 mV | -72 mV (slow_hot) | | pending |
+| transimpedance | ≥ 66 dBOhm | 68.1 dBOhm (fast_hot) |  | met |
+| transimpedance_mismatch | ≥ 66 dBOhm | 69.5 dBOhm (tt sample 2) |  | met |
+| bandwidth | ≥ 150 MHz | 227 MHz (slow_hot) |  | met |
+| phase_margin_inactive | ≥ 50 deg | 66.6 deg (slow_cold) |  | met |
+| phase_margin_one_active | ≥ 50 deg | 63 deg (slow_cold) |  | met |
+| phase_margin_both_active | ≥ 50 deg | 73.1 deg (fast_hot) |  | met |
+| phase_margin_inactive_mismatch | ≥ 50 deg | 76 deg (tt sample 2) |  | met |
+| phase_margin_one_active_mismatch | ≥ 50 deg | 66.6 deg (tt sample 2) |  | met |
+| phase_margin_both_active_mismatch | ≥ 50 deg | 71.7 deg (tt sample 19) |  | met |
+| noise | ≤ 100 nA | 91.8 nA (fast_hot) |  | met |
+| pulse_width | ≤ 15 % | 6.97 % (slow_cold) |  | met |
+| pulse_width_mismatch | ≤ 15 % | 3.12 % (tt sample 17) |  | met |
+| buffer_clipping | ≤ 1 dB | 0.51 dB (slow_hot) |  | met |
+| settling | ≤ 300 ns | 780 ns (slow_hot) |  | pending |
+| power | ≤ 14 mW | 10.7 mW (tt) |  | met |
+| function_typical | ≤ 1 dB | 0.634 dB (tt) |  | met |
+| function | ≤ 1 dB | 0.951 dB (slow_cold) |  | met |
+| startup | ≤ 20 us | 12.1 us (slow_hot) |  | met |
+| model_agreement | ≤ 1.5 dB |  | 0.743 dB (fast_cold) | met |
+| lower_corner | ≤ 1 MHz | 0.982 MHz (fast_hot) |  | met |
+| agc_drop | ≤ 150 mV | 94.2 mV (slow_hot) |  | met |
+| inactive_top | ≥ 5 uA | 5.62 uA (tt) |  | met |
+| recovery | ≤ 1000 ns | 800 ns (slow_hot); no figure at slow_cold, not recovered by the end of the run | | pending |
+| input_excursion | ≤ 0.2 V | 0.198 V (slow_cold) |  | met |
+| pulse_sweep | ≤ 15 % | 6.91 % (slow_cold) |  | met |
+| model_linear_top | ≥ 5 uA |  | 7.2 uA (slow_cold) | met |
+| saturation_margin | ≥ 50 mV | -68.8 mV (slow_hot) |  | pending |
 
 The drawn core alone (`signoff run signoff/tia_core.toml` in the same CI run, SIGNOFF PASS) has
 zero DRC errors, an LVS match, and a core-loop phase margin of at least 71.6° against its
@@ -94,7 +96,8 @@ the peak path's regulation of M10's drop, and the shunt's share. Its parameters 
 block run of the core and one of the agc at the same corner, and the model bench holds it to
 the whole circuit's transistors from 10 nA to 2 mA. The planted fault
 `regulation_threshold_slip` (a decimal slip in the agc's threshold resistor) moves the model's
-linear range to 0.6 to 1.6 µA over the corners and is caught by model_linear_top.
+linear range to 0.49 to 1.44 µA over the corners (CI run of 5812b91) and is caught by
+model_linear_top.
 
 The AGC is reworked: a current that rises with absolute temperature biases its amplifiers, a
 servo holds one finger of M10 at the resistance of an rppd and gives the core's replica its
