@@ -114,6 +114,11 @@ is "missed" stand in ``signoff/pending`` with their reasons.
 
 .. include:: datasheet_rows.rst
 
+The recovery row has no value in the table because one corner gave none. Its run logs give 540
+ns at tt, 800 ns at slow_hot, 280 ns at fast_cold and 440 ns at fast_hot; at slow_cold the tone's
+transimpedance still drifts at the end of the run (the last ten cycles spread by 0.41 dB), so
+the row is pending.
+
 The figures of the rows, in the order of the table:
 
 - transimpedance, bandwidth: the lowest over the inactive sweep points, 4 a decade from 10 nA;
