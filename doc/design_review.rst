@@ -238,7 +238,7 @@ named. Each open item is on the pending list.
    * - V4
      - A parallel device gated from `vg` would conduct at rest and cost 12 dB.
      - Blocks transimpedance if built that way
-     - Fixed: XM10P has its own gate line `vgp`, at vss at rest. Its drain junction is in
+     - Fixed: XM10P has its own gate line `vgp`, which rests just short of its threshold since the review after the drawn core (D6). Its drain junction is in
        the extracted core's input capacitance.
      - rows transimpedance and pulse_width
    * - V5

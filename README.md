@@ -39,7 +39,7 @@ four leaves `agc_ref.sp` (references and servos), `agc_peak.sp` (peak path), `ag
 (mean path) and `agc_gate.sp` (parallel-device gate), `agc.sp` that joins them, and the top
 `tia.sp` that joins the blocks with the estimated wire loads between them. The core
 also holds M10's replica on a low-passed copy of `out` (`rep`) and a parallel feedback device
-on its own gate line `vgp`, which rests at vss.
+on its own gate line `vgp`, which rests just short of its threshold (0.12 V above `out` at tt).
 
 ## Results
 
