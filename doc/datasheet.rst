@@ -86,16 +86,16 @@ The AGC regions
      - 10 nA to 5.6 µA (sweep points)
      - M10 rests at about 2.35 kΩ (ac bench), its gate-source voltage held by the replica
        servo
-     - 66.4 dBΩ
+     - 66.3 to 66.4 dBΩ
    * - one-active
-     - 10 µA to 100 µA
+     - 10 µA to 178 µA
      - the peak path raises M10's gate and lowers the cascade's gain, holding M10's drop
-       near 25 to 45 mV
+       near 27 to 44 mV (66 mV at 178 µA)
      - falls about 15 dB a decade
    * - both-active
-     - 178 µA to 2 mA
-     - M10 at full gate drive, the mean path holds the drop near 85 mV and M11 takes the rest
-     - 47.2 to 48.5 dBΩ
+     - 316 µA to 2 mA
+     - M10 at full gate drive, the mean path holds the drop near 84 mV and M11 takes the rest
+     - 47.1 to 47.7 dBΩ
 
 A point is filed by current: one-active once M15, the peak path's drive of `vg`, carries more
 than 50 nA, and both-active once M11 takes more than 1% of the light, each counted above its
@@ -199,7 +199,7 @@ zeros. About 90% of that noise power lies above 150 MHz, so a receiver that filt
 Power and start-up
 ------------------
 
-In the CI run named in the table above, the front end draws 10.3 mW at tt, the larger of idle
+In the CI run named in the table above, the front end draws 10.7 mW at tt, the larger of idle
 and the 2 mA pulse train, against the specification's 14 mW. From a supply ramp of 1 µs or
 100 µs, the bias currents, the AGC's reference and the core output are within 2% of their
 final values 0.21 µs after the ramp ends at the slowest corner (slow_cold).
