@@ -6,7 +6,8 @@
 
 * thresholds above out, 3 uA from the flat reference through rppd
 XPTM outs6 pb vdd vdd sg13_lv_pmos w=0.5u l=1u        ; 3.0 uA
-XRTM1 outs2 out vss rppd w=0.5u l=50.4u               ; 77 mV: mean-path threshold
+XRTM0 outsr out vss rppd w=0.5u l=19.6u               ; 30 mV: the gated release's threshold
+XRTM1 outs2 outsr vss rppd w=0.5u l=30.8u             ; 77 mV: mean-path threshold
 XRTM2 outs6 outs2 vss rppd w=0.5u l=39u               ; 136 mV: boost threshold
 
 * mean path
@@ -86,6 +87,28 @@ XRBO rl rb vdd vdd sg13_lv_pmos w=2u l=0.5u           ; in side's current into r
 XRLD rl rl vdd vdd sg13_lv_pmos w=2u l=2u             ; clamps rl one Vgs below vdd when it falls
 XREL int rl vdd vdd sg13_lv_pmos w=1u l=2u            ; release device, off at rest; weak, so that it and the boost cannot take turns
 
+* gated release: lifts int while the shunt is on and the low-passed drop is below 30 mV
+* It lets the shunt go after the light falls, once the drop is back above the shunt release's
+* offset, and it is held off while the driver carries less than about 4.8 uA (vsh below about
+* 56 mV), so at rest it leaves int to the clamp. Gated instead on gon, it stopped with vsh at
+* 0.12 to 0.24 V, where M11 still took part of 10 uA.
+XRBR outsr br vss rppd w=0.5u l=117u                  ; same low-pass as XRBI, of the release's threshold
+XCBR br vss cap_cmim w=18u l=18u                      ; matches XCBI
+XNTG tg nt vss vss sg13_lv_nmos w=4u l=1u             ; 2.2 uA tail
+XGA ga bi tg vss sg13_lv_nmos w=8u l=1u               ; in side on the low-passed in
+XGB gb br tg vss sg13_lv_nmos w=8u l=1u               ; reference side on the low-passed threshold
+XPGA ga ga vdd vdd sg13_lv_pmos w=2u l=1u             ; diode of the in side
+XPGB gb gb vdd vdd sg13_lv_pmos w=2u l=1u             ; diode of the reference side
+XPGBO gn gb vdd vdd sg13_lv_pmos w=2u l=1u            ; copies the reference side down
+XNGD gn gn vss vss sg13_lv_nmos w=2u l=1u             ; nMOS diode
+XNGO rg gn vss vss sg13_lv_nmos w=2u l=1u             ; reference side's current out of rg
+XPGAO rg ga vdd vdd sg13_lv_pmos w=2.2u l=1u          ; in side's current into rg, 10 percent up: rg rests high
+XPGLD rg rg vdd vdd sg13_lv_pmos w=2u l=1u            ; carries the excess of the reference side
+XGR1 gr int vdd vdd sg13_lv_pmos w=1u l=0.5u          ; a twentieth of XPD
+XGR2 gr nt vss vss sg13_lv_nmos w=0.4u l=1u           ; 0.24 uA: gr rises once XPD carries about 4.8 uA, vsh about 56 mV
+XPGOFF rg gr vdd vdd sg13_lv_pmos w=1u l=0.13u        ; holds rg at vdd while gr is low; XNGO then takes 2.4 uA through it at rest
+XGREL int rg vdd vdd sg13_lv_pmos w=4u l=1u           ; twice the excess into int, at most about 4.3 uA
+
 * wire estimates
 Cw10 outs2 vss 2f
 Cw11 outs6 vss 2f
@@ -98,4 +121,7 @@ Cw6 wt vss 2f
 Cw7 gf vss 2f
 Cw8 gon vss 2f
 Cw9 cr2 vss 2f
+Cw12 rg vss 2f
+Cw13 tg vss 2f
+Cw14 gr vss 2f
 .ends
