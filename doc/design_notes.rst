@@ -994,3 +994,67 @@ What limits it:
 - The 20 µA segment at slow_hot (5.5 dB high) may be the mean path's start-up: the function bench
   starts from 0 V with uic, and `int` starts at 0 V with the Miller capacitor, so XPD starts on.
   This was not checked on a waveform.
+
+The gated release
+-----------------
+
+**Cause.** Probe decks of the settle bench (the ``signoff sim`` run's deck with the agc's nodes
+saved) showed the same end of the step at the slow corners. The boost and the proportional boost
+act on the 30 ns low-passed drop, so they stop late, and `int` lands a few mV low. The driver's
+gain of about seven and M11's large gm turn that into a collapse of the drop. At slow_cold it
+fell to 1 mV, and at slow_hot to 22 to 35 mV, against a final drop of about 87 mV. From there
+only the linear pair's 0.07 µA lifts `int`, and the drop crept back over 1.5 µs. For 300 to 900
+ns the transimpedance lay 1.0 to 1.9 dB above its final value. The shunt release (XREL) does not
+help here, because it acts only once `in` falls below `out` by the offset of its pair.
+
+The recovery bench at slow_cold showed the same weakness the other way. After the fall the drop
+was −70 mV, rising to −34 mV by 1.4 µs, and XREL, near its own offset, carried `vsh` only from
+0.62 to 0.48 V in that time.
+
+**What landed.** A gated release lifts `int` while the low-passed drop is below 30 mV. It is a
+pair on `bi` and on a 30 mV tap of the mean path's threshold, low-passed alike, with the excess
+of the reference side mirrored twice into `int` (at most about 4.3 µA). A twentieth-size copy
+of the driver holds it off while the driver carries less than about 4.8 µA, that is while `vsh`
+is below about 56 mV, so it never works against the rest clamp. Because it shuts off at `vsh`
+and not at the drop, it goes on after a fall until the shunt is off. After a boost it stops as
+soon as the drop is back above 30 mV.
+
+**Attempts**, each ``signoff sim`` of the named bench at the five corners on the extracted core
+(figures tt, slow_cold, slow_hot, fast_cold, fast_hot):
+
+- XNRS and XNREP at 10 µm instead of 2 µm (run w10). At slow_hot and 1 mA, the sink's diode no
+  longer stands 30 to 150 mV above `rep`, so the copy of M15 matches, and an op put `rep` 3 mV
+  below `out` instead of 115 mV above it. But `vg` falls with `rep`. The transimpedance at 1 mA
+  rose 5.8 dB and became more sensitive to the drop, and settling read 160, 580, 720, 240 and
+  860 ns. With the gated release as well (run g1w10) it read 1060 ns at tt. Not kept. `rep`
+  therefore still rides about 0.1 V above `out` in the both-active region, and after a change of
+  light it moves with the core's 0.4 µs low-pass. That is now the last slow part of settling at
+  slow_hot and of recovery at slow_cold.
+- A stop for both boosts: a comparator of `in` against the 77 mV tap that pulls `bst` low and
+  `wx` onto `mb`.
+  - With a mirror and two inverters, it tripped at about 88 mV of drop at fast_hot against a 67
+    mV tap. Settling read 160, 540, 580, 80 and 600 ns (run k1): fast_hot stopped short of its
+    final drop.
+  - With a second stage balanced on half the tail, it tripped at the tap. Settling read 160,
+    740, 800, 80 and 280 ns (run k3), because stopping at the tap still lands low at the slow
+    corners.
+  - With the proportional boost's threshold moved from 136 to 100 mV as well, settling read
+    760, 1180, 1380, 1160 and 640 ns (run k2).
+- XREL at 4 µm (run r4). Recovery read 360, none, 580, 360 and 280 ns, and settling was
+  unchanged. With the gated release and XREL at 4 µm, the function row read 1.28 dB at fast_cold
+  on its 2 mA segment (run g2f), against 0.47 dB with XREL at 1 µm (run g4f). XREL stays at 1 µm.
+- The gated release held off by `gon`, the boost's gate (run g1). It stopped at the shunt's
+  onset, with `vsh` at 0.24 V at tt and 0.12 V at fast_hot, where M11 still took a few µA of the
+  10 µA. Recovery at fast_hot was not settled by the end of the run (0.25 dB spread).
+- The release's threshold at 20 mV instead of 30 mV (run g3s): settling at slow_hot 820 ns.
+
+With the landed version (runs g4s, g4r, g4r2, g4f, g4ac):
+
+- settling read 160, 340, 520, 80 and 260 ns, against 160, 720, 780, 80 and 280 before;
+- recovery read 660, 1000, 840, 560 and 520 ns, against 540, none, 800, 280 and 440, with
+  `vsh` back within 11 to 35 mV of its value before the rise (190 to 340 mV before);
+- the function row read 0.47 dB at fast_cold, against 0.20 dB before.
+
+The ac rows did not move at tt: the lower corner stayed at 0.74 MHz and agc_drop at 84.7 mV.
+Settling at slow_cold and slow_hot stays above its limit, and recovery at slow_cold sits on its
+limit.
