@@ -114,11 +114,6 @@ is "missed" stand in ``signoff/pending`` with their reasons.
 
 .. include:: datasheet_rows.rst
 
-The recovery row has no value in the table because one corner gave none. Its run logs give 540
-ns at tt, 800 ns at slow_hot, 280 ns at fast_cold and 440 ns at fast_hot; at slow_cold the tone's
-transimpedance still drifts at the end of the run (the last ten cycles spread by 0.41 dB), so
-the row is pending.
-
 The figures of the rows, in the order of the table:
 
 - transimpedance, bandwidth: the lowest over the inactive sweep points, 4 a decade from 10 nA;
@@ -202,7 +197,8 @@ Power and start-up
 In the CI run named in the table above, the front end draws 10.7 mW at tt, the larger of idle
 and the 2 mA pulse train, against the specification's 14 mW. From a supply ramp of 1 µs or
 100 µs, the bias currents, the AGC's reference and the core output are within 2% of their
-final values 0.21 µs after the ramp ends at the slowest corner (slow_cold).
+final values, and the AGC's servo nodes within their bands of 2 and 10 mV, 3.1 to 12.1 µs after
+the ramp ends (slow_hot the slowest, where `int` is the last).
 
 The Verilog-A model
 -------------------
@@ -286,7 +282,7 @@ off-chip series inductor and a 50 Ω line driver. This IP differs as follows.
 Open rows
 ---------
 
-Three rows of the specification stand unmet and are listed with their reasons in
-``signoff/pending``: settling after a 10 µA → 1 mA step (worst at slow_hot), the function row
-at the fast corners on its 20 µA segment, and the project's saturation_margin, which analysis
-and three recorded attempts show out of reach at 2 mA. The design notes record each attempt.
+Two rows stand unmet and are listed with their reasons in ``signoff/pending``. One is the
+specification's settling after a 10 µA → 1 mA step, worst at slow_hot. The other is the
+project's saturation_margin, which analysis and three recorded attempts show out of reach at
+2 mA. The design notes record each attempt.

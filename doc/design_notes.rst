@@ -1012,12 +1012,13 @@ was −70 mV, rising to −34 mV by 1.4 µs, and XREL, near its own offset, carr
 0.62 to 0.48 V in that time.
 
 **What landed.** A gated release lifts `int` while the low-passed drop is below 30 mV. It is a
-pair on `bi` and on a 30 mV tap of the mean path's threshold, low-passed alike, with the excess
-of the reference side mirrored twice into `int` (at most about 4.3 µA). A twentieth-size copy
-of the driver holds it off while the driver carries less than about 4.8 µA, that is while `vsh`
-is below about 56 mV, so it never works against the rest clamp. Because it shuts off at `vsh`
-and not at the drop, it goes on after a fall until the shunt is off. After a boost it stops as
-soon as the drop is back above 30 mV.
+pair on `bi` and on a 30 mV tap of the mean path's threshold, low-passed alike, on a 2.2 µA tail.
+The excess of the reference side is mirrored twice into `int` (at most about 4.3 µA). A
+twentieth-size copy of the driver against a 0.24 µA sink (XGR1, XGR2) holds it off while the
+driver carries less than about 4.8 µA, that is while `vsh` is below about 56 mV, so it never
+works against the rest clamp. Because it shuts off at `vsh` and not at the drop, it goes on
+after a fall until the shunt is off. After a boost it stops as soon as the drop is back above 30
+mV.
 
 **Attempts**, each ``signoff sim`` of the named bench at the five corners on the extracted core
 (figures tt, slow_cold, slow_hot, fast_cold, fast_hot):
@@ -1047,14 +1048,35 @@ soon as the drop is back above 30 mV.
   onset, with `vsh` at 0.24 V at tt and 0.12 V at fast_hot, where M11 still took a few µA of the
   10 µA. Recovery at fast_hot was not settled by the end of the run (0.25 dB spread).
 - The release's threshold at 20 mV instead of 30 mV (run g3s): settling at slow_hot 820 ns.
+- The release's operating point (runs p1act to p4act: ac at tt with twenty samples). The landed
+  form left eight of the CI run's twenty-one ac runs, eight loop runs and one noise run on ngspice's
+  transient fallback, mostly at 1 to 3.2 µA (D9). Four other forms gave two to seven of twenty-one
+  ac runs each:
+  - the tail a twentieth of the driver's current, with no switch (p1act, 6);
+  - the same with 7 nA more from `nt` (p2act, 2);
+  - the same with the copy's first 51 nA taken off, so the tail is off at rest (p3act, 4);
+  - both together, with 51 nA more (p4act, 7).
 
-With the landed version (runs g4s, g4r, g4r2, g4f, g4ac):
+  On hand op decks of the failing samples, each change that moved any current at rest let
+  Newton through in one sample and failed it in another, and neither a nodeset on `int`, `hold`
+  and `vsh` nor more gmin steps helped. The first form also read 1.45 dB on the function row's 2
+  mA segment at fast_cold (run p5f), because its tail grows with the driver's current. The form
+  with the switch landed, and D9 stays open with the count above.
 
-- settling read 160, 340, 520, 80 and 260 ns, against 160, 720, 780, 80 and 280 before;
-- recovery read 660, 1000, 840, 560 and 520 ns, against 540, none, 800, 280 and 440, with
-  `vsh` back within 11 to 35 mV of its value before the rise (190 to 340 mV before);
-- the function row read 0.47 dB at fast_cold, against 0.20 dB before.
+In the CI run of 5d850b5 (``.ci/run`` on a clean clone):
 
-The ac rows did not move at tt: the lower corner stayed at 0.74 MHz and agc_drop at 84.7 mV.
-Settling at slow_cold and slow_hot stays above its limit, and recovery at slow_cold sits on its
-limit.
+- settling read 160, 340, 520, 80 and 260 ns, against 160, 720, 780, 80 and 280 ns in the CI
+  run of 5812b91;
+- recovery read 660, 1000, 840, 560 and 520 ns, against 540, none, 800, 280 and 440 ns, with
+  `vsh` back within 11 to 35 mV of its value before the rise (``signoff sim`` runs g4r and
+  g4r2; 190 to 340 mV before);
+- the function row read 0.26, 0.87, 0.91, 0.47 and 0.50 dB, against 0.63, 0.95, 0.94, 0.20
+  and 0.62 dB.
+
+Every other row kept its figure within a few per cent, and the lower corner stayed at 0.982
+MHz at fast_hot. Recovery is met at every corner, at slow_cold with no margin. Settling at
+slow_hot stays above its limit. A probe deck of run g1s at slow_hot (the release then held off
+by `gon`) shows the cause. By 480 ns the drop is back within 12 mV of its final value. The
+transimpedance then lies 1.1 dB high, falling to 0.5 dB by 680 ns, while `rep` − `out` creeps
+from 0.098 to 0.108 V by 920 ns and `vg` − `out` from 0.53 to 0.55 V with it. `rep` reaches its
+level only through the core's 0.4 µs low-pass.

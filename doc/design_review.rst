@@ -268,20 +268,25 @@ results table unless another run is named, and each open item is on the pending 
      - Settling after 10 µA → 1 mA took 860 ns at slow_hot: the shunt overshot once the
        vsh-gated boost stopped, and the weak integrator and release took 500 ns more.
      - Blocks settling
-     - Open. The class-AB transconductor was built (branch of that work) and tried in six
+     - Open, improved. The class-AB transconductor was built (branch of that work) and tried in six
        more forms, and missed settling at every corner but fast_cold while breaking
        lower_corner, startup and function, so the landed mean path stays (design notes, the
-       class-AB mean path that did not land). Settling reads 160, 720, 780, 80 and 280 ns at tt, slow_cold, slow_hot, fast_cold and fast_hot.
+       class-AB mean path that did not land). A gated release now lifts `int` back after a boost
+       that went too far (design notes, the gated release). Settling reads 160, 340, 520, 80 and
+       260 ns at tt, slow_cold, slow_hot, fast_cold and fast_hot (CI run of 5d850b5; 160, 720,
+       780, 80 and 280 ns before). At slow_hot what is left is `rep`'s slow rise to its
+       both-active level through the core's 0.4 µs low-pass.
      - row settling (pending)
    * - D2
      - After the light fell from 2 mA to 10 µA the transimpedance was back within 1 dB only
        after 6.3 µs at tt and 10.5 µs at slow_hot.
      - Blocks recovery after a bright phase
-     - Mostly fixed by the peak path's side: the rep servo no longer sags after bright light,
-       so `vg` lets go within 0.2 to 0.8 µs. The new row reads 540, 800, 280 and 440 ns at tt, slow_hot, fast_cold and fast_hot; at slow_cold the last ten tone cycles still spread by 0.41 dB at the end of the run, so it gives no figure; `vsh` still
-       stands 0.2 to 0.36 V above its rest at the end of the run, since the weak release is the
-       only lift of `int`.
-     - project row recovery (pending), which prints ``vsh_residual_mv`` and ``vgs_residual_mv``
+     - Fixed. The rep servo no longer sags after bright light, so `vg` lets go within 0.2 to
+       0.8 µs. The gated release lifts `int` until the driver is nearly off, so `vsh` is back
+       within 11 to 35 mV of its rest (190 to 340 mV before). The row reads 660, 1000, 840, 560
+       and 520 ns at tt, slow_cold, slow_hot, fast_cold and fast_hot (CI run of 5d850b5). At
+       slow_cold that is on the limit.
+     - project row recovery, which prints ``vsh_residual_mv`` and ``vgs_residual_mv``
    * - D3
      - The 20 µA function segment was 1.36 dB high at fast_cold: the rep servo had not
        settled 2 µs after the supply ramp.
@@ -332,7 +337,13 @@ results table unless another run is named, and each open item is on the pending 
    * - D9
      - The loop bench's op fell back on a transient op in four mismatch samples.
      - A figure from an op that Newton did not find
-     - Open. It recurs in mismatch sample 18 at 316 µA. An op-only sweep of the same sample converges by Newton, and so does one with an ac analysis or the hold network's alters after each op; the full loop sweep does not, and restoring the hold network by hand after each point did not help (hand decks from that run). Pending ``transient_op``.
+     - Open, worse. Before the gated release it recurred only in the loop bench's sample 18 at
+       316 µA. An op-only sweep of that sample converges by Newton, and so does one with an ac
+       analysis or the hold network's alters after each op. The full loop sweep does not, and
+       restoring the hold network by hand after each point did not help (hand decks from that
+       run). In the CI run of 5d850b5 the fallback appears in 8 ac runs, 8 loop runs and 1
+       noise run, mostly at 1 to 3.2 µA. Four other forms of the release each left 2 to 7 of 21
+       ac runs on it (design notes, the gated release). Pending ``transient_op``.
      - CI logs
    * - D10
      - XPREP and XPRS leave saturation at 2 mA (−72 mV at slow_hot).

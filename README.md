@@ -51,9 +51,9 @@ against DC light, so the other rows have none. Status is the sign-off's verdict:
 corner, or pending with the reason in `signoff/pending`. The datasheet, `doc/datasheet.rst`,
 gives every row at each corner, the curves and the model's parameters.
 
-The figures come from `.ci/run` on a clean clone of commit 5812b91, 2026-12-23
-(`signoff run signoff/tia.toml`, SIGNOFF OPEN, 24 of 27 spec items, with both planted faults
-caught; the whole `.ci/run` took 1771 s of wall time). The stretch goal for the bandwidth (250 MHz) is missed
+The figures come from `.ci/run` on a clean clone of commit ba25eb5, 2026-12-24
+(`signoff run signoff/tia.toml`, SIGNOFF OPEN, 25 of 27 spec items, with both planted faults
+caught; the whole `.ci/run` took 2086 s of wall time). The stretch goal for the bandwidth (250 MHz) is missed
 at slow_hot and slow_cold.
 
 | Row | Limit | Worst, core extracted (where) | Model (where) | Status |
@@ -62,29 +62,29 @@ at slow_hot and slow_cold.
 | transimpedance_mismatch | ≥ 66 dBOhm | 69.5 dBOhm (tt sample 2) |  | met |
 | bandwidth | ≥ 150 MHz | 227 MHz (slow_hot) |  | met |
 | phase_margin_inactive | ≥ 50 deg | 66.6 deg (slow_cold) |  | met |
-| phase_margin_one_active | ≥ 50 deg | 63 deg (slow_cold) |  | met |
-| phase_margin_both_active | ≥ 50 deg | 73.1 deg (fast_hot) |  | met |
-| phase_margin_inactive_mismatch | ≥ 50 deg | 76 deg (tt sample 2) |  | met |
-| phase_margin_one_active_mismatch | ≥ 50 deg | 66.6 deg (tt sample 2) |  | met |
-| phase_margin_both_active_mismatch | ≥ 50 deg | 71.7 deg (tt sample 19) |  | met |
+| phase_margin_one_active | ≥ 50 deg | 63.1 deg (slow_cold) |  | met |
+| phase_margin_both_active | ≥ 50 deg | 73.2 deg (tt) |  | met |
+| phase_margin_inactive_mismatch | ≥ 50 deg | 76.1 deg (tt sample 2) |  | met |
+| phase_margin_one_active_mismatch | ≥ 50 deg | 66.7 deg (tt sample 2) |  | met |
+| phase_margin_both_active_mismatch | ≥ 50 deg | 71.5 deg (tt sample 19) |  | met |
 | noise | ≤ 100 nA | 91.8 nA (fast_hot) |  | met |
 | pulse_width | ≤ 15 % | 6.97 % (slow_cold) |  | met |
-| pulse_width_mismatch | ≤ 15 % | 3.12 % (tt sample 17) |  | met |
+| pulse_width_mismatch | ≤ 15 % | 3.18 % (tt sample 13) |  | met |
 | buffer_clipping | ≤ 1 dB | 0.51 dB (slow_hot) |  | met |
-| settling | ≤ 300 ns | 780 ns (slow_hot) |  | pending |
+| settling | ≤ 300 ns | 520 ns (slow_hot) |  | pending |
 | power | ≤ 14 mW | 10.7 mW (tt) |  | met |
-| function_typical | ≤ 1 dB | 0.634 dB (tt) |  | met |
-| function | ≤ 1 dB | 0.951 dB (slow_cold) |  | met |
+| function_typical | ≤ 1 dB | 0.264 dB (tt) |  | met |
+| function | ≤ 1 dB | 0.914 dB (slow_hot) |  | met |
 | startup | ≤ 20 us | 12.1 us (slow_hot) |  | met |
-| model_agreement | ≤ 1.5 dB |  | 0.743 dB (fast_cold) | met |
+| model_agreement | ≤ 1.5 dB |  | 0.766 dB (fast_cold) | met |
 | lower_corner | ≤ 1 MHz | 0.982 MHz (fast_hot) |  | met |
-| agc_drop | ≤ 150 mV | 94.2 mV (slow_hot) |  | met |
+| agc_drop | ≤ 150 mV | 94.9 mV (slow_hot) |  | met |
 | inactive_top | ≥ 5 uA | 5.62 uA (tt) |  | met |
-| recovery | ≤ 1000 ns | 800 ns (slow_hot); no figure at slow_cold, not recovered by the end of the run | | pending |
+| recovery | ≤ 1000 ns | 1000 ns (slow_cold) |  | met |
 | input_excursion | ≤ 0.2 V | 0.198 V (slow_cold) |  | met |
 | pulse_sweep | ≤ 15 % | 6.91 % (slow_cold) |  | met |
 | model_linear_top | ≥ 5 uA |  | 7.2 uA (slow_cold) | met |
-| saturation_margin | ≥ 50 mV | -68.8 mV (slow_hot) |  | pending |
+| saturation_margin | ≥ 50 mV | -68.9 mV (slow_hot) |  | pending |
 
 The drawn core alone (`signoff run signoff/tia_core.toml` in the same CI run, SIGNOFF PASS) has
 zero DRC errors, an LVS match, and a core-loop phase margin of at least 71.6° against its
@@ -96,7 +96,7 @@ the peak path's regulation of M10's drop, and the shunt's share. Its parameters 
 block run of the core and one of the agc at the same corner, and the model bench holds it to
 the whole circuit's transistors from 10 nA to 2 mA. The planted fault
 `regulation_threshold_slip` (a decimal slip in the agc's threshold resistor) moves the model's
-linear range to 0.49 to 1.44 µA over the corners (CI run of 5812b91) and is caught by
+linear range to 0.49 to 1.44 µA over the corners (CI run of ba25eb5) and is caught by
 model_linear_top.
 
 The AGC is reworked: a current that rises with absolute temperature biases its amplifiers, a
@@ -106,8 +106,10 @@ drives the shunt's divider, and the parallel feedback device is driven in propor
 M10 has run out of drop and to `in`'s edge, so single pulses from 50 µA to 2 mA keep their
 width. The peak path's thresholds are a copy of the rest servo's test current. A skip carries
 the peak path through M15's dead zone after a step, and the mean path's boost is gated on
-`vsh`; the class-AB transconductor meant to replace the boost and release did not land (design
-notes), so settling and recovery stay open. The saturation row stays unmet at 2 mA,
+`vsh`. A gated release lifts the mean path's integrator while the driver is on and the drop is
+low, so the shunt lets go after the light falls and the integrator comes back after a boost that
+went too far. The class-AB transconductor meant to replace the boost and release did not land
+(design notes), so settling stays open at the slow corners. The saturation row stays unmet at 2 mA,
 where `vg` stands within 0.08 V of vdd by design (analysis and three attempts in the notes).
 `doc/design_notes.rst` says what each attempt on the rows still open gave. The crossings of
 the specification's ranges are recorded in `doc/crossings.rst`.
