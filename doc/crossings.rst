@@ -9,8 +9,7 @@ outside CI, with the core extracted from its layout: ac, loop, noise, pulse, sta
 saturation, settle, function, recovery and pulse_sweep.
 
 ``make crossings`` runs them and writes ``build/crossings/table.md``. The table here comes from
-that command on commit 5812b91 with the docs of the next commits, 2026-12-23 (eight runs at a
-time). A figure marked **miss** is outside its limit. The recovery row is given from each run's
+that command on a clean clone of commit ba25eb5, 2026-12-24 (eight runs at a time). A figure marked **miss** is outside its limit. The recovery row is given from each run's
 post log, because the table script reads only rows with a value at every crossing.
 
 Crossings
@@ -64,71 +63,71 @@ Rows down, crossings across, in the order of the list above.
      - fs_hot
    * - transimpedance
      - ≥ 66 dBOhm
-     - 70.43
-     - 68.72
+     - 70.42
+     - 68.71
      - 72.81
      - 70.82
-     - 67.56
+     - 67.55
      - 73.67
      - 71.56
      - 69.78
-     - 71.34
-     - 69.19
+     - 71.33
+     - 69.18
    * - bandwidth
      - ≥ 150 MHz
-     - 249.3
-     - 262.4
+     - 248.8
+     - 262.1
      - 259.8
-     - 226.4
-     - 275.6
-     - 273
-     - 278.3
+     - 226.5
+     - 275.7
+     - 272.7
+     - 278.1
      - 246.5
-     - 268.1
+     - 267.9
      - 251.4
    * - phase_margin_inactive
      - ≥ 50 deg
-     - 67.24
-     - 76.49
-     - 83.19
-     - 86.86
-     - 82.87
-     - 73.71
-     - 73.82
+     - 67.32
+     - 76.52
+     - 83.18
+     - 86.84
+     - 82.86
+     - 73.72
+     - 73.83
      - 81.22
-     - 74.12
+     - 74.13
      - 80.55
    * - phase_margin_one_active
      - ≥ 50 deg
-     - 63.27
-     - 67.86
+     - 63.35
+     - 67.88
      - 66.77
-     - 71.68
-     - 69.65
-     - 64.44
-     - 62.79
-     - 67.86
-     - 65.89
-     - 69.66
+     - 71.67
+     - 69.64
+     - 64.45
+     - 62.8
+     - 67.87
+     - 65.9
+     - 69.67
    * - phase_margin_both_active
      - ≥ 50 deg
-     - 84.01
-     - 73.63
-     - 74.42
-     - 73.26
-     - 72.54
-     - 76.02
-     - 66.53
-     - 68.69
-     - 85.3
-     - 75.63
+     - 83.97
+     - 73.57
+     - 74.36
+     - 72.87
+     - 72
+     - 75.95
+     - 66.5
+     - 68.35
+     - 85.27
+     - 75.54
    * - noise
      - ≤ 100 nA
-     - 80.9
-     - 96.1
+     - 80.92
+     - 96.11
      - 60.16
-     - 81.91
-     - 94.03
+     - 81.9
+     - 94.02
      - 64.42
      - 68.03
      - 86.97
@@ -136,100 +135,100 @@ Rows down, crossings across, in the order of the list above.
      - 90.38
    * - pulse_width
      - ≤ 15 %
-     - 7.075
-     - 5.231
-     - 2.989
-     - 2.74
-     - 2.883
-     - 3.599
+     - 7.073
+     - 5.236
+     - 2.988
+     - 2.739
+     - 2.884
+     - 3.598
      - 4.225
-     - 3.931
-     - 3.857
-     - 3.333
+     - 3.934
+     - 3.856
+     - 3.334
    * - buffer_clipping
      - ≤ 1 dB
-     - 0.4309
-     - 0.4825
-     - 0.3347
-     - 0.3326
-     - 0.4148
-     - 0.276
+     - 0.4308
+     - 0.4824
+     - 0.3346
+     - 0.3322
+     - 0.4146
+     - 0.2758
      - 0.434
-     - 0.547
+     - 0.5469
      - 0.3447
      - 0.3769
    * - settling
      - ≤ 300 ns
-     - 600 **miss**
+     - 260
      - 540 **miss**
      - 100
-     - 340 **miss**
+     - 320 **miss**
      - 260
-     - 1100 **miss**
-     - 480 **miss**
-     - 660 **miss**
-     - 1120 **miss**
+     - 300
+     - 360 **miss**
+     - 440 **miss**
+     - 260
      - 300
    * - function_typical
      - ≤ 1 dB
-     - 0.5882
-     - 0.9206
-     - 0.1715
-     - 0.912
-     - 1.415 **miss**
-     - 0.4061
-     - 0.5048
-     - 1.376 **miss**
-     - 1.046 **miss**
-     - 1.109 **miss**
+     - 0.4743
+     - 0.8956
+     - 1.912 **miss**
+     - 0.7848
+     - 1.103 **miss**
+     - 0.213
+     - 1.412 **miss**
+     - 1.249 **miss**
+     - 0.774
+     - 1.032 **miss**
    * - function
      - ≤ 1 dB
-     - 0.5882
-     - 0.9206
-     - 0.1715
-     - 0.912
-     - 1.415 **miss**
-     - 0.4061
-     - 0.5048
-     - 1.376 **miss**
-     - 1.046 **miss**
-     - 1.109 **miss**
+     - 0.4743
+     - 0.8956
+     - 1.912 **miss**
+     - 0.7848
+     - 1.103 **miss**
+     - 0.213
+     - 1.412 **miss**
+     - 1.249 **miss**
+     - 0.774
+     - 1.032 **miss**
    * - startup
      - ≤ 20 us
      - 6.661
-     - 8.838
-     - 4.387
-     - 9.986
-     - 7.315
-     - 8.086
-     - 5.719
-     - 9.489
-     - 4.628
-     - 9.611
+     - 8.816
+     - 4.383
+     - 9.803
+     - 7.155
+     - 8.088
+     - 5.717
+     - 9.37
+     - 4.629
+     - 9.569
    * - lower_corner
      - ≤ 1 MHz
-     - 0.8942
-     - 0.7403
-     - 0.6277
-     - 0.7582
-     - 0.9759
+     - 0.8725
+     - 0.7401
+     - 0.6229
+     - 0.7581
+     - 0.9756
      - 0.5976
-     - 0.8182
-     - 0.6616
-     - 1.861 **miss**
-     - 0.84
+     - 0.7881
+     - 0.6615
+     - 2.002 **miss**
+     - 0.8398
    * - agc_drop
      - ≤ 150 mV
-     - 90.74
-     - 105.3
-     - 85.02
-     - 66.04
-     - 72.88
-     - 91.97
-     - 92.24
-     - 89.68
-     - 79.87
-     - 75.93
+     - 91.24
+     - 106
+     - 85.4
+     - 72.19
+     - 77.62
+     - 92.35
+     - 92.69
+     - 92.2
+     - 80.26
+     - 77.03
    * - inactive_top
      - ≥ 5 uA
      - 5.62
@@ -244,63 +243,77 @@ Rows down, crossings across, in the order of the list above.
      - 5.62
    * - input_excursion
      - ≤ 0.2 V
-     - 0.2074 **miss**
-     - 0.1851
-     - 0.074
-     - 0.1027
-     - 0.12
-     - 0.1352
+     - 0.2075 **miss**
+     - 0.1852
+     - 0.07404
+     - 0.1028
+     - 0.1201
+     - 0.1353
      - 0.1418
-     - 0.151
+     - 0.1511
      - 0.144
-     - 0.1489
+     - 0.149
    * - pulse_sweep
      - ≤ 15 %
-     - 7.011
-     - 5.108
-     - 2.959
+     - 7.009
+     - 5.113
+     - 2.958
      - 2.738
-     - 2.891
-     - 3.55
-     - 4.187
-     - 3.865
-     - 3.8
-     - 3.291
+     - 2.892
+     - 3.549
+     - 4.188
+     - 3.868
+     - 3.799
+     - 3.292
    * - saturation_margin
      - ≥ 50 mV
-     - -46.76 **miss**
-     - -75.95 **miss**
-     - 22.18 **miss**
-     - 5.57 **miss**
-     - -25.34 **miss**
-     - -27.66 **miss**
-     - -39.67 **miss**
-     - -66.33 **miss**
-     - -7.077 **miss**
-     - -25.51 **miss**
+     - -46.82 **miss**
+     - -76.05 **miss**
+     - 22.09 **miss**
+     - 0.7019 **miss**
+     - -27.55 **miss**
+     - -27.74 **miss**
+     - -39.75 **miss**
+     - -66.78 **miss**
+     - -7.262 **miss**
+     - -26 **miss**
    * - recovery
      - ≤ 1000 ns
+     - 720
+     - 640
+     - 780
+     - 740
+     - 520
+     - 980
+     - 720
+     - 640
      - no figure **miss**
      - 680
-     - 400
-     - 640
-     - 460
-     - no figure **miss**
-     - 520
-     - 580
-     - 740
-     - 640
 
 Misses
 ------
 
-Settling misses at seven crossings (up to 1120 ns at fs_cold), as at the corners, and recovery
-gives no figure at the two slow, cold crossings, where the tone's transimpedance still drifts at
-the end of the run: both rows are pending with the mean path's attempts. The function row misses
-at ff hot with the low supply (1.42 dB), sf hot (1.38 dB), fs cold and fs hot (1.05 and 1.11
-dB), the lower corner at fs cold (1.86 MHz), and input_excursion at ss cold with fast passives
-(0.207 V), all rows met at the five corners; saturation_margin misses everywhere but is out of
-reach (D10). The loop bench at fs cold fell back on a transient op once (pending
-``transient_op``). None of these was mended in this run. inactive_top holds 5.62 µA at every
-crossing, where it read 3.16 µA at three hot crossings before the ladder took the rest servo's
-test current.
+Settling misses at four crossings (540 ns at ss hot with fast passives, 320 ns at ff hot with
+slow passives, 360 and 440 ns at sf cold and sf hot; seven crossings and up to 1120 ns on commit
+5812b91), as at the corners, and is pending. Recovery is met at nine crossings (up to 980 ns at
+ss cold with the high supply) and gives no figure at fs cold, where the last ten tone cycles
+still spread by 0.22 dB at the end of the run. On commit 5812b91 it gave no figure at the two
+slow, cold crossings.
+
+The function row, met at the five corners, misses at five crossings:
+
+- ff cold with slow passives, 1.91 dB (0.17 dB on 5812b91);
+- sf cold, 1.41 dB (0.50 dB);
+- sf hot, 1.25 dB (1.38 dB);
+- ff hot with the low supply, 1.10 dB (1.42 dB);
+- fs hot, 1.03 dB (1.11 dB).
+
+fs cold now reads 0.77 dB (1.05 dB). Two other rows met at the corners miss once: the lower
+corner at fs cold (2.00 MHz, 1.86 MHz before), and input_excursion at ss cold with fast
+passives (0.2075 V). saturation_margin misses everywhere but is out of reach (D10).
+
+The op fell back on a transient op in the ac, loop and noise benches at ff cold with slow
+passives, and in the loop bench at sf cold and fs cold (pending ``transient_op``).
+inactive_top holds 5.62 µA at every crossing. None of these misses was mended in this run, and
+the function misses at ff cold with slow passives and at sf cold, which the gated release
+brought, are not analysed.
