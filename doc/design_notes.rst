@@ -998,13 +998,14 @@ What limits it:
 The gated release
 -----------------
 
-**Cause.** Probe decks of the settle bench (the ``signoff sim`` run's deck with the agc's nodes
-saved) showed the same end of the step at the slow corners. The boost and the proportional boost
-act on the 30 ns low-passed drop, so they stop late, and `int` lands a few mV low. The driver's
-gain of about seven and M11's large gm turn that into a collapse of the drop. At slow_cold it
-fell to 1 mV, and at slow_hot to 22 to 35 mV, against a final drop of about 87 mV. From there
-only the linear pair's 0.07 µA lifts `int`, and the drop crept back over 1.5 µs. For 300 to 900
-ns the transimpedance lay 1.0 to 1.9 dB above its final value. The shunt release (XREL) does not
+**Cause.** Probe decks of the settle bench (the deck of ``signoff sim`` run base, with the agc's
+nodes saved) showed the same end of the step at slow_cold and slow_hot. The boost and the
+proportional boost act on the 30 ns low-passed drop, so they stop late, and `int` lands a few mV
+low. The driver's gain and M11's large gm turn that into a collapse of the drop. At slow_cold it
+fell to 1 mV, and at slow_hot to 35 mV, against about 85 mV at the end of the run. From there
+only the linear pair's 0.07 µA lifts `int`, and the drop crept back over 1.5 µs. For about 400 ns
+the transimpedance lay more than 1 dB above its final value, by up to 1.9 dB at slow_cold and
+1.5 dB at slow_hot. The shunt release (XREL) does not
 help here, because it acts only once `in` falls below `out` by the offset of its pair.
 
 The recovery bench at slow_cold showed the same weakness the other way. After the fall the drop
@@ -1020,19 +1021,20 @@ works against the rest clamp. Because it shuts off at `vsh` and not at the drop,
 after a fall until the shunt is off. After a boost it stops as soon as the drop is back above 30
 mV.
 
-**Attempts**, each ``signoff sim`` of the named bench at the five corners on the extracted core
-(figures tt, slow_cold, slow_hot, fast_cold, fast_hot):
+**Attempts**, each ``signoff sim`` of the named bench on the extracted core, at the five corners
+unless corners are named (figures in the order tt, slow_cold, slow_hot, fast_cold, fast_hot):
 
-- XNRS and XNREP at 10 µm instead of 2 µm (run w10). At slow_hot and 1 mA, the sink's diode no
-  longer stands 30 to 150 mV above `rep`, so the copy of M15 matches, and an op put `rep` 3 mV
-  below `out` instead of 115 mV above it. But `vg` falls with `rep`. The transimpedance at 1 mA
+- XNRS and XNREP at 10 µm instead of 2 µm (run w10, without the gated release). On an op at
+  slow_hot and 1 mA, the sink's diode stood 29 mV above `rep` at 2 µm, so XM15D saw 18 mV less
+  than M15 and carried 3.4 µA less. At 10 µm the copy matches, and the op put `rep` 3 mV below
+  `out` instead of 115 mV above it. But `vg` falls with `rep`. The transimpedance at 1 mA
   rose 5.8 dB and became more sensitive to the drop, and settling read 160, 580, 720, 240 and
   860 ns. With the gated release as well (run g1w10) it read 1060 ns at tt. Not kept. `rep`
   therefore still rides about 0.1 V above `out` in the both-active region, and after a change of
   light it moves with the core's 0.4 µs low-pass. That is now the last slow part of settling at
   slow_hot and of recovery at slow_cold.
-- A stop for both boosts: a comparator of `in` against the 77 mV tap that pulls `bst` low and
-  `wx` onto `mb`.
+- A stop for both boosts, without the gated release: a comparator of `in` against the 77 mV tap
+  that pulls `bst` low and `wx` onto `mb`.
   - With a mirror and two inverters, it tripped at about 88 mV of drop at fast_hot against a 67
     mV tap. Settling read 160, 540, 580, 80 and 600 ns (run k1): fast_hot stopped short of its
     final drop.
@@ -1041,13 +1043,14 @@ mV.
     corners.
   - With the proportional boost's threshold moved from 136 to 100 mV as well, settling read
     760, 1180, 1380, 1160 and 640 ns (run k2).
-- XREL at 4 µm (run r4). Recovery read 360, none, 580, 360 and 280 ns, and settling was
-  unchanged. With the gated release and XREL at 4 µm, the function row read 1.28 dB at fast_cold
+- XREL at 4 µm, without the gated release (run r4). Recovery read 360, none, 580, 360 and 280
+  ns, and settling was unchanged at tt, slow_hot and fast_hot (run r4s). With the gated release and XREL at 4 µm, the function row read 1.28 dB at fast_cold
   on its 2 mA segment (run g2f), against 0.47 dB with XREL at 1 µm (run g4f). XREL stays at 1 µm.
-- The gated release held off by `gon`, the boost's gate (run g1). It stopped at the shunt's
+- The gated release held off by `gon`, the boost's gate, with XREL at 4 µm (run g1). It stopped at the shunt's
   onset, with `vsh` at 0.24 V at tt and 0.12 V at fast_hot, where M11 still took a few µA of the
   10 µA. Recovery at fast_hot was not settled by the end of the run (0.25 dB spread).
-- The release's threshold at 20 mV instead of 30 mV (run g3s): settling at slow_hot 820 ns.
+- The release's threshold at 20 mV instead of 30 mV, with XREL at 4 µm (run g3s, slow_cold and
+  slow_hot): settling at slow_hot 820 ns, against 520 ns at 30 mV (run g2s).
 - The release's operating point (runs p1act to p4act: ac at tt with twenty samples). The landed
   form left eight of the CI run's twenty-one ac runs, eight loop runs and one noise run on ngspice's
   transient fallback, mostly at 1 to 3.2 µA (D9). Four other forms gave two to seven of twenty-one
@@ -1055,12 +1058,13 @@ mV.
   - the tail a twentieth of the driver's current, with no switch (p1act, 6);
   - the same with 7 nA more from `nt` (p2act, 2);
   - the same with the copy's first 51 nA taken off, so the tail is off at rest (p3act, 4);
-  - both together, with 51 nA more (p4act, 7).
+  - that dead zone with a constant 51 nA added to the tail (p4act, 7).
 
   On hand op decks of the failing samples, each change that moved any current at rest let
   Newton through in one sample and failed it in another, and neither a nodeset on `int`, `hold`
-  and `vsh` nor more gmin steps helped. The first form also read 1.45 dB on the function row's 2
-  mA segment at fast_cold (run p5f), because its tail grows with the driver's current. The form
+  and `vsh` nor more gmin steps helped. The form with 7 nA more also read 1.45 dB on the function
+  row's 2 mA segment at fast_cold (run p5f, fast_cold, slow_cold and slow_hot), because its tail
+  grows with the driver's current. The form
   with the switch landed, and D9 stays open with the count above.
 
 In the CI run of 5d850b5 (``.ci/run`` on a clean clone):
@@ -1068,8 +1072,9 @@ In the CI run of 5d850b5 (``.ci/run`` on a clean clone):
 - settling read 160, 340, 520, 80 and 260 ns, against 160, 720, 780, 80 and 280 ns in the CI
   run of 5812b91;
 - recovery read 660, 1000, 840, 560 and 520 ns, against 540, none, 800, 280 and 440 ns, with
-  `vsh` back within 11 to 35 mV of its value before the rise (``signoff sim`` runs g4r and
-  g4r2; 190 to 340 mV before);
+  `vsh` back within 11 to 35 mV of its value before the rise, against 197 to 357 mV at the
+  four corners that gave a figure before (``signoff sim`` of recovery on commit 690730c, run
+  base_r);
 - the function row read 0.26, 0.87, 0.91, 0.47 and 0.50 dB, against 0.63, 0.95, 0.94, 0.20
   and 0.62 dB.
 

@@ -283,7 +283,7 @@ results table unless another run is named, and each open item is on the pending 
      - Blocks recovery after a bright phase
      - Fixed. The rep servo no longer sags after bright light, so `vg` lets go within 0.2 to
        0.8 µs. The gated release lifts `int` until the driver is nearly off, so `vsh` is back
-       within 11 to 35 mV of its rest (190 to 340 mV before). The row reads 660, 1000, 840, 560
+       within 11 to 35 mV of its rest (197 to 357 mV before, ``signoff sim`` of recovery on commit 690730c). The row reads 660, 1000, 840, 560
        and 520 ns at tt, slow_cold, slow_hot, fast_cold and fast_hot (CI run of 5d850b5). At
        slow_cold that is on the limit.
      - project row recovery, which prints ``vsh_residual_mv`` and ``vgs_residual_mv``
