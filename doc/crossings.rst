@@ -295,10 +295,11 @@ Misses
 
 Settling misses at four crossings (540 ns at ss hot with fast passives, 320 ns at ff hot with
 slow passives, 360 and 440 ns at sf cold and sf hot; seven crossings and up to 1120 ns on commit
-5812b91), as at the corners, and is pending. Recovery is met at nine crossings (up to 980 ns at
-ss cold with the high supply) and gives no figure at fs cold, where the last ten tone cycles
-still spread by 0.22 dB at the end of the run. On commit 5812b91 it gave no figure at the two
-slow, cold crossings.
+5812b91), as at the corners, and is pending. The settling and recovery figures here are read
+against each bench's own final value, as at the corners. For recovery that value is taken while
+the tone is still settling, so its figures do not show the row met at any crossing. At fs cold
+recovery gives no figure, because the last ten tone cycles still spread by 0.22 dB at the end of
+the run. On commit 5812b91 it gave no figure at the two slow, cold crossings.
 
 The function row, met at the five corners, misses at five crossings:
 

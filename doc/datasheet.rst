@@ -110,7 +110,9 @@ Performance
 Every row of the specification and of the project, at each corner. Transistor figures are
 taken with the core extracted from its layout and the other blocks as schematics. Transimpedance
 and bandwidth are taken differentially at ``outp`` − ``outn`` into the load. Rows whose status
-is "missed" stand in ``signoff/pending`` with their reasons.
+is "missed" stand in ``signoff/pending`` with their reasons. The settling figure at fast_cold,
+and the recovery row's status with its figures at slow_hot and fast_hot, do not stand, for the
+reasons under Open rows.
 
 .. include:: datasheet_rows.rst
 
@@ -123,11 +125,13 @@ The figures of the rows, in the order of the table:
 - pulse width and buffer clipping: a train of 5 ns, 2 mA pulses every 100 ns, judged after
   300 ns;
 - settling: after a step from 10 µA to 1 mA, the last time the transimpedance lies outside
-  1 dB of its final value;
+  1 dB of its final value, taken over the last ten cycles of a run that ends 2 µs after the
+  step;
 - function: from a supply ramp, 10 MHz tones on 20 µA, 200 µA and 2 mA, the largest
   compression against the small-signal transimpedance at that level;
 - recovery: 10 µA, then 2 mA from 0.5 µs to 2.5 µs, with a 5% tone at 50 MHz; the last time
-  after the fall that the tone's transimpedance lies outside 1 dB of its final value;
+  after the fall that the tone's transimpedance lies outside 1 dB of its final value, taken over
+  the last ten cycles of a run that ends 1.5 µs after the fall;
 - pulse_sweep: single 5 ns pulses from dark of 50 µA to 2 mA; the largest error of the output's
   width at half amplitude against the input's;
 - startup: supply ramps of 1 µs and 100 µs, until the bias currents and `out` are within 2%
@@ -282,7 +286,17 @@ off-chip series inductor and a 50 Ω line driver. This IP differs as follows.
 Open rows
 ---------
 
-Two rows stand unmet and are listed with their reasons in ``signoff/pending``. One is the
-specification's settling after a 10 µA → 1 mA step, worst at slow_hot. The other is the
-project's saturation_margin, which analysis and three recorded attempts show out of reach at
-2 mA. The design notes record each attempt.
+Three rows stand unmet and are listed with their reasons in ``signoff/pending``. The design
+notes record each attempt on them.
+
+The specification's settling after a 10 µA → 1 mA step is missed, and its worst corner is
+fast_cold. There the shunt has not engaged when the settle bench's run ends, and the
+transimpedance still stands more than 1 dB below its steady state at 1 mA. The bench's figure
+at fast_cold is therefore withdrawn.
+
+The recovery row reads met in the sign-off, but its bench takes its final value while the tone
+is still settling. Judged against the transimpedance at 10 µA before the bright phase, recovery
+is longer than 1 µs at slow_hot and fast_hot, so the row is missed there.
+
+The project's saturation_margin is missed at 2 mA, and analysis and three recorded attempts
+show it out of reach.

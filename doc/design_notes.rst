@@ -1079,8 +1079,10 @@ In the CI run of 5d850b5 (``.ci/run`` on a clean clone):
   and 0.62 dB.
 
 Every other row kept its figure within a few per cent, and the lower corner stayed at 0.982
-MHz at fast_hot. Recovery is met at every corner, at slow_cold with no margin. Settling at
-slow_hot stays above its limit. A probe deck of run g1s at slow_hot (the release then held off
+MHz at fast_hot. The recovery row reads met at every corner, at slow_cold with no margin, but
+against a final value taken while the tone is still settling; against the level before the rise
+it is missed at slow_hot and fast_hot (pending ``recovery_reference``). Settling at slow_hot
+stays above its limit. A probe deck of run g1s at slow_hot (the release then held off
 by `gon`) shows the cause. By 480 ns the drop is back within 12 mV of its final value. The
 transimpedance then lies 1.1 dB high, falling to 0.5 dB by 680 ns, while `rep` − `out` creeps
 from 0.098 to 0.108 V by 920 ns and `vg` − `out` from 0.53 to 0.55 V with it. `rep` reaches its

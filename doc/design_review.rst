@@ -272,21 +272,24 @@ results table unless another run is named, and each open item is on the pending 
        more forms, and missed settling at every corner but fast_cold while breaking
        lower_corner, startup and function, so the landed mean path stays (design notes, the
        class-AB mean path that did not land). A gated release now lifts `int` back after a boost
-       that went too far (design notes, the gated release). Settling reads 160, 340, 520, 80 and
-       260 ns at tt, slow_cold, slow_hot, fast_cold and fast_hot (CI run of 5d850b5; 160, 720,
-       780, 80 and 280 ns before). At slow_hot what is left is `rep`'s slow rise to its
-       both-active level through the core's 0.4 µs low-pass.
+       that went too far (design notes, the gated release). Settling reads 160, 340, 520 and
+       260 ns at tt, slow_cold, slow_hot and fast_hot (CI run of 5d850b5; 160, 720, 780 and
+       280 ns before). At slow_hot what is left is `rep`'s slow rise to its both-active level
+       through the core's 0.4 µs low-pass. The worst corner is fast_cold, where the bench's
+       figure is withdrawn (E1).
      - row settling (pending)
    * - D2
      - After the light fell from 2 mA to 10 µA the transimpedance was back within 1 dB only
        after 6.3 µs at tt and 10.5 µs at slow_hot.
      - Blocks recovery after a bright phase
-     - Fixed. The rep servo no longer sags after bright light, so `vg` lets go within 0.2 to
+     - Open. The rep servo no longer sags after bright light, so `vg` lets go within 0.2 to
        0.8 µs. The gated release lifts `int` until the driver is nearly off, so `vsh` is back
        within 11 to 35 mV of its rest (197 to 357 mV before, ``signoff sim`` of recovery on commit 690730c). The row reads 660, 1000, 840, 560
        and 520 ns at tt, slow_cold, slow_hot, fast_cold and fast_hot (CI run of 5d850b5). At
-       slow_cold that is on the limit.
-     - project row recovery, which prints ``vsh_residual_mv`` and ``vgs_residual_mv``
+       slow_cold that is on the limit. Against the level before the rise the row is missed at
+       slow_hot and fast_hot (E1).
+     - project row recovery, which prints ``vsh_residual_mv`` and ``vgs_residual_mv``;
+       pending ``recovery_reference``
    * - D3
      - The 20 µA function segment was 1.36 dB high at fast_cold: the rep servo had not
        settled 2 µs after the supply ramp.
@@ -350,3 +353,25 @@ results table unless another run is named, and each open item is on the pending 
      - Accepted
      - The row keeps its limit and carries ``out_of_reach`` with the three attempts' records.
      - project row saturation_margin (pending)
+
+Review after the model and the split AGC
+----------------------------------------
+
+The fourth review read the clean-clone CI run of commit edb26c0 and ran the settle and recovery
+decks of that run for longer. Its findings get a line here as they are taken up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 10 32 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - E1
+     - Settle and recovery benches judge against a run still moving.
+     - Misstated rows
+     - Open. Documents corrected: settling worst at fast_cold, recovery missed at slow_hot and
+       fast_hot. Benches unchanged.
+     - pending ``tia:spec:settling``, ``recovery_reference``

@@ -56,6 +56,13 @@ The figures come from `.ci/run` on a clean clone of commit ba25eb5, 2026-12-24
 caught; the whole `.ci/run` took 2086 s of wall time). The stretch goal for the bandwidth (250 MHz) is missed
 at slow_hot and slow_cold.
 
+Settling is worst at fast_cold. There the shunt has not engaged when the settle bench's run ends
+2 µs after the step, and the transimpedance still stands more than 1 dB below its steady state
+at 1 mA, so the bench's figure at fast_cold is withdrawn. The recovery row reads met in the
+sign-off, but its bench takes its final value while the tone is still settling; judged against
+the transimpedance at 10 µA before the bright phase, recovery is longer than 1 µs at slow_hot
+and fast_hot, so the row is missed there.
+
 | Row | Limit | Worst, core extracted (where) | Model (where) | Status |
 |---|---|---|---|---|
 | transimpedance | ≥ 66 dBOhm | 68.1 dBOhm (fast_hot) |  | met |
@@ -71,7 +78,7 @@ at slow_hot and slow_cold.
 | pulse_width | ≤ 15 % | 6.97 % (slow_cold) |  | met |
 | pulse_width_mismatch | ≤ 15 % | 3.18 % (tt sample 13) |  | met |
 | buffer_clipping | ≤ 1 dB | 0.51 dB (slow_hot) |  | met |
-| settling | ≤ 300 ns | 520 ns (slow_hot) |  | pending |
+| settling | ≤ 300 ns | 520 ns (slow_hot); fast_cold worse, figure withdrawn |  | pending |
 | power | ≤ 14 mW | 10.7 mW (tt) |  | met |
 | function_typical | ≤ 1 dB | 0.264 dB (tt) |  | met |
 | function | ≤ 1 dB | 0.914 dB (slow_hot) |  | met |
@@ -80,7 +87,7 @@ at slow_hot and slow_cold.
 | lower_corner | ≤ 1 MHz | 0.982 MHz (fast_hot) |  | met |
 | agc_drop | ≤ 150 mV | 94.9 mV (slow_hot) |  | met |
 | inactive_top | ≥ 5 uA | 5.62 uA (tt) |  | met |
-| recovery | ≤ 1000 ns | 1000 ns (slow_cold) |  | met |
+| recovery | ≤ 1000 ns | 1000 ns (slow_cold) as read; over 1 us at slow_hot and fast_hot |  | met in the sign-off, missed |
 | input_excursion | ≤ 0.2 V | 0.198 V (slow_cold) |  | met |
 | pulse_sweep | ≤ 15 % | 6.91 % (slow_cold) |  | met |
 | model_linear_top | ≥ 5 uA |  | 7.2 uA (slow_cold) | met |
@@ -109,7 +116,7 @@ the peak path through M15's dead zone after a step, and the mean path's boost is
 `vsh`. A gated release lifts the mean path's integrator while the driver is on and the drop is
 low, so the shunt lets go after the light falls and the integrator comes back after a boost that
 went too far. The class-AB transconductor meant to replace the boost and release did not land
-(design notes), so settling stays open at the slow corners. The saturation row stays unmet at 2 mA,
+(design notes), so settling stays open. The saturation row stays unmet at 2 mA,
 where `vg` stands within 0.08 V of vdd by design (analysis and three attempts in the notes).
 `doc/design_notes.rst` says what each attempt on the rows still open gave. The crossings of
 the specification's ranges are recorded in `doc/crossings.rst`.
@@ -195,5 +202,6 @@ The datasheet's curves and records are make targets outside CI, each run at tt u
   and the pending list.
 - `doc/design_review.rst`: the project's review table, one line for each finding of the
   design review, of the second review of the plan, of the review of the first circuit and its
-  revision, and of the review after the corners and the drawn core.
+  revision, of the review after the corners and the drawn core, and of the findings of the
+  review after the model and the split AGC taken up so far.
 - `doc/design_notes.rst`: each design failure met, with its cause and fix.
