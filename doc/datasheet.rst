@@ -135,7 +135,8 @@ The figures of the rows, in the order of the table:
 - pulse_sweep: single 5 ns pulses from dark of 50 µA to 2 mA; the largest error of the output's
   width at half amplitude against the input's;
 - startup: supply ramps of 1 µs and 100 µs, until the bias currents and `out` are within 2%
-  and the agc's servo nodes within 2 or 10 mV of their final values;
+  and the agc's servo nodes within 2 or 10 mV of their final values, each taken as its mean over
+  the last 2 µs of a run that ends 30 µs after the ramp;
 - model_agreement and model_linear_top: see the model below;
 - the project's rows lower_corner, agc_drop, inactive_top, input_excursion and
   saturation_margin: as named in ``signoff/tia.toml``.
@@ -287,7 +288,9 @@ Open rows
 ---------
 
 Three rows stand unmet and are listed with their reasons in ``signoff/pending``. The design
-notes record each attempt on them.
+notes record what was tried on each. The settling and recovery cases come from the settle and
+recovery decks of the CI run of edb26c0, run for longer (Design review table, review after the
+model and the split AGC, E1).
 
 The specification's settling after a 10 µA → 1 mA step is missed, and its worst corner is
 fast_cold. There the shunt has not engaged when the settle bench's run ends, and the

@@ -357,8 +357,9 @@ results table unless another run is named, and each open item is on the pending 
 Review after the model and the split AGC
 ----------------------------------------
 
-The fourth review read the clean-clone CI run of commit edb26c0 and ran the settle and recovery
-decks of that run for longer. Its findings get a line here as they are taken up.
+The fourth review read the clean-clone CI run of commit edb26c0. E1 comes from the settle and
+recovery decks of that run, run for longer. The review's findings get a line here as they are
+taken up.
 
 .. list-table::
    :header-rows: 1

@@ -61,7 +61,10 @@ Settling is worst at fast_cold. There the shunt has not engaged when the settle 
 at 1 mA, so the bench's figure at fast_cold is withdrawn. The recovery row reads met in the
 sign-off, but its bench takes its final value while the tone is still settling; judged against
 the transimpedance at 10 µA before the bright phase, recovery is longer than 1 µs at slow_hot
-and fast_hot, so the row is missed there.
+and fast_hot, so the row is missed there. Both come from the settle and recovery decks of the
+CI run of edb26c0, run for longer (Design review table, review after the model and the split
+AGC, E1). The start-up row, too, reads its final values from the end of its own run (pending
+`startup_reference`).
 
 | Row | Limit | Worst, core extracted (where) | Model (where) | Status |
 |---|---|---|---|---|
